@@ -1,0 +1,114 @@
+"""Bench circuitry around the macro: sources with real impedance, loads and start-up noise."""
+
+import numpy as np
+
+from measure.waveform import MeasureError
+
+from .common import BenchError, values
+
+IREF = 50e-6
+THRESHOLD = 0.05
+NOISE_STEP = 5e-12
+TANKS = (("xana.tpa", "xana.tna"), ("xana.tpb", "xana.tnb"))
+ANALOG = "XANA vdd 0 iref vtune b0 b1 b2 en_a en_b en_rf vth strobe comp rfout bitchirp_analog"
+WHOLE = "XTOP vdd 0 iref vtune band0 band1 band2 en clk rst_n test vth rfout so so_valid done bitchirp"
+
+
+def sources(vdd, vtune, threshold=THRESHOLD):
+    """Supply, reference current, tuning voltage, comparator threshold and the 50 ohm load."""
+    return f"""
+VDD vdd 0 {vdd}
+IIREF vdd iref {IREF}
+RIREF vdd iref 1meg
+VVT vtune_source 0 {vtune}
+RVT vtune_source vtune 1k
+CVT vtune 0 1p
+VVTH vth_source 0 {vdd / 2 + threshold}
+RVTH vth_source vth 1k
+RLOAD rfout 0 50
+"""
+
+
+def logic_input(node, level_or_pwl, vdd):
+    """A digital input driven from a 100 ohm source through a kit buffer, as from on-chip logic."""
+    value = level_or_pwl if isinstance(level_or_pwl, str) else f"{level_or_pwl * vdd}"
+    return (
+        f"V{node} {node}_source 0 {value}\n"
+        f"R{node} {node}_source {node}_drive 100\n"
+        f"X{node} {node} {node}_drive vdd 0 sg13g2_buf_1\n"
+    )
+
+
+def band_inputs(code, vdd, names=("b0", "b1", "b2")):
+    return "".join(logic_input(name, (code >> bit) & 1, vdd) for bit, name in enumerate(names))
+
+
+def pins(vdd, code, enable=True, test=False):
+    """Pins of the whole macro: a 200 MHz clock, reset, EN and TEST released at 0.2 ns, and the band.
+
+    The synchronisers pass EN to the tails about 10.5 ns later.
+    """
+    level = {True: vdd, False: 0}
+    lines = [
+        f"VCLK clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)",
+        "RCLK clk_source clk 50",
+        f"VRST rst_source 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+        "RRST rst_source rst_n 100",
+        f"VEN en_source 0 pwl(0 0 0.2n 0 0.25n {level[enable]})",
+        "REN en_source en 100",
+        f"VTEST test_source 0 pwl(0 0 0.2n 0 0.25n {level[test]})",
+        "RTEST test_source test 100",
+    ]
+    for bit in range(3):
+        lines.append(f"VBAND{bit} band{bit}_source 0 {level[bool(code >> bit & 1)]}")
+        lines.append(f"RBAND{bit} band{bit}_source band{bit} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def noise_sources(sigma, tanks=TANKS, step=NOISE_STEP):
+    """Seeded noise currents across each tank. trrandom repeats for a given seed."""
+    return "".join(
+        f"INOISE{index} {positive} {negative} dc 0 trrandom(2 {step} 0 {sigma:.4g} 0)\n"
+        for index, (positive, negative) in enumerate(tanks)
+    )
+
+
+def noise_sigma(setting, code=3, vtune=0.55):
+    """Standard deviation of the start-up noise current, sized from .noise at the tank.
+
+    The tails are off, so the tank is passive and its noise is the loss's own.
+    The current density is the tank's noise voltage over its impedance, and a
+    current held for NOISE_STEP has the one-sided density 2 sigma^2 step.
+    """
+    body = sources(setting.vdd, vtune) + band_inputs(code, setting.vdd)
+    body += logic_input("en_a", 0, setting.vdd) + logic_input("en_b", 0, setting.vdd)
+    body += logic_input("en_rf", 1, setting.vdd) + logic_input("strobe", 0, setting.vdd)
+    body += ANALOG + "\nIPROBE xana.tpa xana.tna dc 0 ac 1\nVNOISEIN noise_in 0 dc 0 ac 1\nRNOISEIN noise_in 0 1k\n"
+    body += """
+.control
+noise v(xana.tpa, xana.tna) VNOISEIN lin 5 11.6e9 12.4e9
+setplot noise1
+let density = mean(onoise_spectrum)
+echo RESULT density $&density
+ac lin 5 11.6e9 12.4e9
+let impedance = mean(abs(v(xana.tpa) - v(xana.tna)))
+echo RESULT impedance $&impedance
+.endc
+"""
+    found = values(setting.run("noise_sigma", setting.deck("start-up noise", body)), ["density", "impedance"])
+    if not (found["density"] > 0 and found["impedance"] > 0):
+        raise BenchError(f"tank noise run gave {found}")
+    current = found["density"] / found["impedance"]
+    return current / np.sqrt(2 * NOISE_STEP)
+
+
+def tran(stop, step=1e-12, start=0):
+    return f".tran {step} {stop} {start} {step}\n"
+
+
+def checked(function, *args, **kwargs):
+    """Run a measurement; a measurement that fails fails the bench."""
+    try:
+        return function(*args, **kwargs)
+    except MeasureError as error:
+        raise BenchError(f"{function.__name__}: {error}") from None

@@ -1,0 +1,146 @@
+"""Shared plumbing of the command benches: run folder, deck assembly and ngspice."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = ["spice/xfmr.spice", "spice/trap.spice", "spice/bitchirp.spice"]
+LOGIC_MODELS = ["spice/seq_if.spice"]
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# ngspice lines that void a run
+FATAL = re.compile(
+    r"^(error|fatal)|\berror\b|timestep too small|singular matrix|no convergence|"
+    r"could not find|unable to open|unknown (subckt|model|parameter)|measure .* failed|aborted",
+    re.IGNORECASE,
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setting:
+    """The corner and run folder that signoff hands to a command bench."""
+
+    def __init__(self):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        kit = os.environ.get("PDK_ROOT")
+        if not kit:
+            raise BenchError("PDK_ROOT is unset")
+        self.kit = Path(kit) / "ihp-sg13g2"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu_seconds = 0.0
+        self._write_spiceinit()
+
+    def _write_spiceinit(self):
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=12"]
+        for name in OSDI:
+            path = self.kit / "libs.tech/ngspice/osdi" / name
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+            lines.append(f"osdi {path}")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, title, body, logic=False):
+        """A deck around ``body`` with the corner, the cells and the project's SPICE models."""
+        includes = [f".include {self.header}", f".include {self.netlist}"]
+        includes.append(f".include {self.kit / STDCELLS}")
+        includes += [f".include {ROOT / model}" for model in MODELS]
+        if logic:
+            # ngspice lower-cases d_cosim's path, so the compiled sequencer is
+            # linked into the run folder under a lower-case name
+            link = self.folder / "selftest_seq.vvp"
+            if not link.exists():
+                compiled = ROOT / "build/rtl/selftest_seq.vvp"
+                if not compiled.is_file():
+                    raise BenchError(f"{compiled} is missing, run make")
+                link.symlink_to(compiled)
+            includes += [f".include {ROOT / model}" for model in LOGIC_MODELS]
+        options = ".options method=gear reltol=1e-4 maxord=2"
+        return "\n".join([f"* {title}", *includes, options, body.strip(), ".end", ""])
+
+    def run(self, name, deck):
+        """Run one deck in batch mode and return its log. Any ngspice error fails the bench."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        started = os.times()
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True
+        )
+        finished = os.times()
+        self.cpu_seconds += finished.children_user - started.children_user
+        self.cpu_seconds += finished.children_system - started.children_system
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited {result.returncode} on {name}: {tail(log)}")
+        bad = [line for line in log.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+        if bad:
+            raise BenchError(f"ngspice reported on {name}: {bad[0].strip()}")
+        return log
+
+    def waves(self, name, names):
+        return read_wrdata(self.folder / f"{name}.txt", names=names)
+
+
+def values(log, names):
+    """Values that a deck printed as 'RESULT name value'."""
+    found = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "RESULT":
+            found[parts[1]] = float(parts[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("deck printed no " + ", ".join(missing))
+    return found
+
+
+def tail(text, lines=5):
+    return " | ".join(text.strip().splitlines()[-lines:])
+
+
+def report(**figures):
+    """Print figures as 'name = value', the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench):
+    """Run a bench function with its Setting; a failure exits non-zero.
+
+    The simulators' CPU time is appended to build/cpu_seconds.txt, one line a
+    run, so that CI can print what each bench cost.
+    """
+    spec = sys.modules["__main__"].__spec__
+    name = (spec.name if spec else bench.__module__).rsplit(".", 1)[-1]
+    try:
+        setting = Setting()
+        bench(setting)
+    except Exception as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    record = ROOT / "build" / "cpu_seconds.txt"
+    record.parent.mkdir(exist_ok=True)
+    with record.open("a") as file:
+        file.write(f"{name} {setting.corner} sample={setting.seed or 0} {setting.cpu_seconds:.1f}\n")

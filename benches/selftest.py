@@ -1,0 +1,122 @@
+"""Self-test of the whole circuit: one TEST sequence healthy, one with core B dead.
+
+The healthy run keeps EN low, because TEST must run the cores whatever EN
+is. In the second run the bench pulls core B's tail gate to VSS through 1 ohm,
+which stands for an open tail. The bit that each state should give comes
+from the tank itself: a state passes when its tank amplitude at the strobe
+is at least half of what the healthy run has in that state.
+"""
+
+import numpy as np
+
+from measure.startup import envelope
+
+from . import band
+from .circuit import WHOLE, checked, noise_sigma, noise_sources, pins, sources, tran
+from .common import BenchError, main, report
+
+PREFIX = "xtop.xana"
+TANKS = ((f"{PREFIX}.tpa", f"{PREFIX}.tna"), (f"{PREFIX}.tpb", f"{PREFIX}.tnb"))
+PERIOD = 5e-9
+STATE = 8 * PERIOD
+STROBE = 7 * PERIOD
+STOP = 155e-9
+STATES = ("a", "b", "both")
+
+
+def sequence(setting, code, sigma, name, dead_b):
+    vdd = setting.vdd
+    body = sources(vdd, 0.55) + pins(vdd, code, enable=dead_b, test=True)
+    body += WHOLE + "\n" + noise_sources(sigma, TANKS) + tran(STOP)
+    if dead_b:
+        body += f"RDEAD {PREFIX}.tailg_b 0 1\n"
+    vectors = [
+        f"v({TANKS[0][0]})-v({TANKS[0][1]})",
+        f"v({PREFIX}.dout)-v({PREFIX}.dref)",
+        "v(xtop.en_a)",
+        "v(xtop.strobe)",
+        "v(so)",
+        "v(so_valid)",
+        "v(done)",
+    ]
+    saved = [*TANKS[0], f"{PREFIX}.dout", f"{PREFIX}.dref", "xtop.en_a", "xtop.strobe", "so", "so_valid", "done"]
+    body += ".save " + " ".join(f"v({node})" for node in saved) + "\n"
+    body += f"""
+.control
+run
+wrdata {name}.txt {' '.join(vectors)}
+.endc
+"""
+    setting.run(name, setting.deck(f"self-test, {name}", body, logic=True))
+    return setting.waves(name, ["tank", "detector", "en_a", "strobe", "so", "so_valid", "done"])
+
+
+def rising_edges(time, value, level):
+    above = value > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return time[index]
+
+
+def read_sequence(record, vdd):
+    """State start times, the shifted-out bits, and per state the tank amplitude and OUT - REF at the strobe."""
+    time = record.time
+    starts = rising_edges(time, record["en_a"], vdd / 2)
+    if starts.size == 0:
+        raise BenchError("EN_A never rises, so no test ran")
+    first = starts[0]
+    strobes = rising_edges(time, record["strobe"], vdd / 2)
+    if strobes.size != 3:
+        raise BenchError(f"{strobes.size} strobes instead of 3")
+    for index, strobe in enumerate(strobes):
+        expected = first + index * STATE + STROBE
+        if abs(strobe - expected) > 0.5 * PERIOD:
+            raise BenchError(f"strobe {index + 1} at {strobe * 1e9:.2f} ns, expected {expected * 1e9:.2f} ns")
+
+    valid = rising_edges(time, record["so_valid"], vdd / 2)
+    if valid.size != 1:
+        raise BenchError(f"SO_VALID rose {valid.size} times")
+    samples = valid[0] + PERIOD / 2 + PERIOD * np.arange(3)
+    if samples[-1] > time[-1]:
+        raise BenchError("the record ends before the last bit")
+    bits = [int(np.interp(moment, time, record["so"]) > vdd / 2) for moment in samples]
+    if np.interp(valid[0] + 3.5 * PERIOD, time, record["done"]) < vdd / 2:
+        raise BenchError("DONE is not high after the three bits")
+
+    centres, amplitudes = checked(envelope, time, record["tank"], frequency=12.06e9, start=first)
+    states = {}
+    for index, state in enumerate(STATES):
+        strobe = strobes[index]
+        near = (centres > strobe - 2e-9) & (centres <= strobe)
+        if not near.any():
+            raise BenchError(f"no tank cycles before strobe {index + 1}")
+        states[state] = (float(amplitudes[near].mean()), float(np.interp(strobe, time, record["detector"])))
+    return bits, states
+
+
+def bench(setting):
+    sigma = noise_sigma(setting)
+    choice, _ = band.search(setting, sigma)
+    vdd = setting.vdd
+
+    healthy_bits, healthy = read_sequence(sequence(setting, choice.code, sigma, "healthy", dead_b=False), vdd)
+    dead_bits, dead = read_sequence(sequence(setting, choice.code, sigma, "dead_b", dead_b=True), vdd)
+
+    wrong = 0
+    for bits, states in ((healthy_bits, healthy), (dead_bits, dead)):
+        for bit, state in zip(bits, STATES):
+            expected = int(states[state][0] >= 0.5 * healthy[state][0])
+            wrong += int(bit != expected)
+
+    figures = {"bits_wrong": wrong, "band_code": choice.code}
+    for run, bits, states in (("healthy", healthy_bits, healthy), ("dead_b", dead_bits, dead)):
+        for bit, state in zip(bits, STATES):
+            figures[f"bit_{run}_{state}"] = bit
+        for state in STATES:
+            figures[f"tank_{run}_{state}_v"] = states[state][0]
+            figures[f"detector_{run}_{state}_mv"] = states[state][1] * 1e3
+    figures["cpu_s"] = setting.cpu_seconds
+    report(**figures)
+
+
+if __name__ == "__main__":
+    main(bench)

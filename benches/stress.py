@@ -1,0 +1,60 @@
+"""Largest voltage between the gate, drain and source of the cores' MOS devices.
+
+The bulk is left out: its junctions are reverse biased and stand far more
+than the oxide and the channel do.
+"""
+
+import itertools
+
+import numpy as np
+
+# drain, gate and source of each MOS device of a core, below the core's instance
+CORE_DEVICES = {
+    "pair": ("TP", "TN", "tail"),
+    "tail": ("tail", "TAILG", "0"),
+    "varactor_p": ("x3.vs", "x3.gp"),
+    "varactor_n": ("x3.vs", "x3.gn"),
+    "bank_0": ("x4.s0p", "B0", "x4.s0n"),
+    "bank_1": ("x4.s1p", "B1", "x4.s1n"),
+    "bank_2": ("x4.s2p", "B2", "x4.s2n"),
+}
+
+
+def core_nodes(prefix, core):
+    """Map the core's terminal names to simulator nodes for core 'a' or 'b'.
+
+    ``prefix`` is the analog macro's instance path. The band bits are its
+    ports, so they carry the name of the level above.
+    """
+    above = prefix.rsplit(".", 1)[0] + "." if "." in prefix else ""
+    outer = {
+        "TP": f"{prefix}.tp{core}",
+        "TN": f"{prefix}.tn{core}",
+        "TAILG": f"{prefix}.tailg_{core}",
+        "B0": f"{above}b0",
+        "B1": f"{above}b1",
+        "B2": f"{above}b2",
+        "0": "0",
+    }
+    instance = f"{prefix}.xc{core}"
+    return {name: outer.get(name, f"{instance}.{name}") for device in CORE_DEVICES.values() for name in device}
+
+
+def saved_nodes(prefix):
+    nodes = set()
+    for core in ("a", "b"):
+        nodes.update(node for node in core_nodes(prefix, core).values() if node != "0")
+    return sorted(nodes)
+
+
+def largest_terminal_voltage(record, prefix):
+    """Largest |V(i) - V(j)| over every device's terminal pairs and the whole record."""
+    worst = 0.0
+    for core in ("a", "b"):
+        nodes = core_nodes(prefix, core)
+        for terminals in CORE_DEVICES.values():
+            for first, second in itertools.combinations(terminals, 2):
+                a = record[nodes[first]] if nodes[first] != "0" else 0.0
+                b = record[nodes[second]] if nodes[second] != "0" else 0.0
+                worst = max(worst, float(np.max(np.abs(np.asarray(a) - b))))
+    return worst

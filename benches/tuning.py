@@ -1,0 +1,69 @@
+"""Tuning range of the chosen band code, and the three points of its neighbours."""
+
+import numpy as np
+
+from measure.band import CODES
+from measure.spectrum import mean_frequency
+
+from . import band
+from .circuit import checked, noise_sigma
+from .common import main, report
+
+SWEEP = tuple(round(0.15 + 0.1 * step, 2) for step in range(9))
+
+
+def searched(setting, code, vtune):
+    """Output frequency of a point that the band search already ran, read back from its record.
+
+    band.search keeps only the lower and higher end of each code, not which
+    VTUNE gave them, so we measure its record again as settled_frequency does.
+    The name is the one settled_frequency gives by default.
+    """
+    record = setting.waves(f"band_{code}_{int(vtune * 100)}", ["tank"])
+    return 2 * checked(mean_frequency, record.time, record["tank"], band.SETTLE - band.WINDOW, band.SETTLE)
+
+
+def point_name(vtune):
+    return f"{round(vtune * 100):03d}"
+
+
+def bench(setting):
+    sigma = noise_sigma(setting)
+    choice, middle = band.search(setting, sigma)
+    code = choice.code
+    ran = {entry.code for entry in choice.bands}
+
+    def frequency(number, vtune):
+        if vtune == band.POINTS[1]:
+            return middle[number]
+        if number in ran and vtune in band.POINTS:
+            return searched(setting, number, vtune)
+        return band.settled_frequency(setting, number, vtune, sigma, name=f"tuning_{number}_{point_name(vtune)}")
+
+    # sweep in the chosen code
+    sweep = np.array([frequency(code, vtune) for vtune in SWEEP])
+    slope = np.mean(np.diff(sweep) / np.diff(SWEEP))
+
+    # chosen code and its neighbours at the search points
+    points = {}
+    for neighbour in (code - 1, code, code + 1):
+        if neighbour not in CODES:
+            continue
+        for vtune in band.POINTS:
+            if neighbour == code:
+                value = sweep[SWEEP.index(vtune)]
+            else:
+                value = frequency(neighbour, vtune)
+            points[f"f_c{neighbour}_{point_name(vtune)}_ghz"] = value / 1e9
+
+    report(
+        f_bottom_ghz=sweep.min() / 1e9,
+        f_top_ghz=sweep.max() / 1e9,
+        band_code=code,
+        kvco_ghz_per_v=slope / 1e9,
+        **points,
+    )
+
+
+if __name__ == "__main__":
+    main(bench)

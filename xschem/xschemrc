@@ -1,0 +1,4 @@
+set project_xschem [file normalize [file dirname [info script]]]
+set env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :$project_xschem
