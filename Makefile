@@ -6,7 +6,7 @@ CELLS = vco_core buffer bias peakdet comparator
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all install netlists rtl test signoff check main seq-bench pending clean
+.PHONY: all install netlists rtl test signoff check main seq-bench units pending clean
 
 all: netlists rtl
 
@@ -59,3 +59,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# Block unit benches of the detector and comparator at the typical corner
+units: netlists
+	@mkdir -p build/units/tt
+	@printf '%s\n' 'set num_threads=1' $(foreach osdi,psp103 psp103_nqs r3_cmc mosvar,'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$(osdi).osdi') > build/units/tt/.spiceinit
+	@printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' '.param vdd=1.2' '.temp 27' > build/units/tt/corner.inc
+	cd build/units/tt && ngspice -b $(CURDIR)/tests/cases/peakdet_unit.sp | grep -E '^failures'
+	cd build/units/tt && ngspice -b $(CURDIR)/tests/cases/comparator_unit.sp | grep -E '^failures'

@@ -12,7 +12,7 @@ WINDOW = 1.5e-9
 
 def settled_frequency(setting, code, vtune, sigma, name=None):
     """Output frequency (twice the tank's) of the analog macro, both cores on, in Hz."""
-    name = name or f"band_{code}_{int(vtune * 100)}"
+    name = name or f"band_{code}_{round(vtune * 100)}"
     vdd = setting.vdd
     body = sources(vdd, vtune) + band_inputs(code, vdd)
     for node in ("en_a", "en_b", "en_rf"):
@@ -32,7 +32,9 @@ wrdata {name}.txt v(xana.tpa)-v(xana.tna)
 
 
 def search(setting, sigma):
-    """Chosen code and the whole table, by the rule of measure.band.choose_band.
+    """Chosen code, the output frequency of every code at 0.55 V, and the
+    frequencies at 0.15, 0.55 and 0.95 V of the codes that got all three.
+    The choice follows the rule of measure.band.choose_band.
 
     Every code is simulated at 0.55 V first. With a band step near 270 MHz
     and about 1 GHz of tuning, only the three codes nearest 24.125 GHz there
@@ -47,4 +49,4 @@ def search(setting, sigma):
         high = settled_frequency(setting, code, POINTS[2], sigma)
         table[code] = (low, middle[code], high)
     choice = checked(choose_band, table, codes=sorted(near))
-    return choice, middle
+    return choice, middle, table

@@ -7,7 +7,7 @@ from measure.waveform import MeasureError
 from .common import BenchError, values
 
 IREF = 50e-6
-THRESHOLD = 0.05
+THRESHOLD = 0.075
 NOISE_STEP = 5e-12
 TANKS = (("xana.tpa", "xana.tna"), ("xana.tpb", "xana.tnb"))
 ANALOG = "XANA vdd 0 iref vtune b0 b1 b2 en_a en_b en_rf vth strobe comp rfout bitchirp_analog"
@@ -46,13 +46,15 @@ def band_inputs(code, vdd, names=("b0", "b1", "b2")):
 def pins(vdd, code, enable=True, test=False):
     """Pins of the whole macro: a 200 MHz clock, reset, EN and TEST released at 0.2 ns, and the band.
 
-    The synchronisers pass EN to the tails about 10.5 ns later.
+    The reset and input synchronisers pass EN to the tails about 20.5 ns
+    later, and a rising TEST starts core A's state about as late.
     """
     level = {True: vdd, False: 0}
     lines = [
         f"VCLK clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)",
         "RCLK clk_source clk 50",
-        f"VRST rst_source 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+        # a reset held low from time zero gives the co-simulated flops no edge
+        f"VRST rst_source 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0 0.2n 0 0.25n {vdd})",
         "RRST rst_source rst_n 100",
         f"VEN en_source 0 pwl(0 0 0.2n 0 0.25n {level[enable]})",
         "REN en_source en 100",

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from measure.waveform import read_wrdata
@@ -49,8 +50,13 @@ class Setting:
             raise BenchError("PDK_ROOT is unset")
         self.kit = Path(kit) / "ihp-sg13g2"
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.cpu_seconds = 0.0
         self._write_spiceinit()
+
+    @property
+    def cpu_seconds(self):
+        """CPU time of every simulator run so far (this process's finished children)."""
+        times = os.times()
+        return times.children_user + times.children_system
 
     def _write_spiceinit(self):
         lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=12"]
@@ -83,13 +89,7 @@ class Setting:
         """Run one deck in batch mode and return its log. Any ngspice error fails the bench."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        started = os.times()
-        result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True
-        )
-        finished = os.times()
-        self.cpu_seconds += finished.children_user - started.children_user
-        self.cpu_seconds += finished.children_system - started.children_system
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
@@ -98,6 +98,11 @@ class Setting:
         if bad:
             raise BenchError(f"ngspice reported on {name}: {bad[0].strip()}")
         return log
+
+    def run_together(self, decks, workers=2):
+        """Run several decks at once, one ngspice thread each; returns their logs in order."""
+        with ThreadPoolExecutor(workers) as pool:
+            return list(pool.map(lambda item: self.run(*item), decks))
 
     def waves(self, name, names):
         return read_wrdata(self.folder / f"{name}.txt", names=names)

@@ -11,7 +11,7 @@ from .stress import largest_terminal_voltage, saved_nodes
 
 PREFIX = "xtop.xana"
 TANKS = ((f"{PREFIX}.tpa", f"{PREFIX}.tna"), (f"{PREFIX}.tpb", f"{PREFIX}.tnb"))
-STOP = 24e-9
+STOP = 34e-9
 WINDOW = 3e-9
 
 
@@ -22,7 +22,7 @@ def common_mode(setting, code, vtune):
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, vdd)
     body += ANALOG + "\nICMA 0 xana.cta dc 0 ac 1\nICMB 0 xana.ctb dc 0 ac 1\n"
-    name = f"cm_{code}_{int(vtune * 100)}"
+    name = f"cm_{code}_{round(vtune * 100)}"
     body += f"""
 .control
 op
@@ -42,7 +42,7 @@ wrdata {name}.txt mag(v(xana.cta))
 
 def bench(setting):
     sigma = noise_sigma(setting)
-    choice, _ = band.search(setting, sigma)
+    choice, _, _ = band.search(setting, sigma)
     code = choice.code
 
     # whole circuit, normal mode

@@ -11,13 +11,13 @@ twin's tank coupled and passive. Both cores are driven in phase (the even mode).
 import numpy as np
 
 from .circuit import ANALOG, TANKS, band_inputs, logic_input, sources
-from .common import BenchError, main, report
+from .common import BenchError, main, report, values
 
 CODES = (0, 7)
 TUNING = tuple(round(0.15 + 0.1 * step, 2) for step in range(9))
 STATES = {"a": (1, 0), "b": (0, 1), "both": (1, 1)}
 DRIVE = {"a": (1, 0), "b": (0, 1), "both": (1, 1)}
-SWEEP = (10.5e9, 14.5e9, 21)
+SWEEP = (10.5e9, 14.5e9, 11)
 
 
 def admittance_lines(name, tank):
@@ -31,6 +31,17 @@ def admittance_lines(name, tank):
         "let g = real(y)",
         "let b = imag(y)",
         f"wrdata {name}.txt g b",
+    ]
+
+
+def device_lines(label):
+    """gm and gds of core A's pair device at the operating point just solved."""
+    device = "@n.xana.xca.x1.xm1.nsg13_lv_nmos"
+    return [
+        f"let gm_{label} = {device}[gm]",
+        f"let gds_{label} = {device}[gds]",
+        f"echo RESULT gm_{label} $&gm_{label}",
+        f"echo RESULT gds_{label} $&gds_{label}",
     ]
 
 
@@ -58,9 +69,11 @@ def deck_body(setting):
                     enable_a, enable_b = STATES[state] if tails == "on" else (0, 0)
                     lines.append(f"alter ven_a dc = {vdd * enable_a}")
                     lines.append(f"alter ven_b dc = {vdd * enable_b}")
-                    name = f"y_{code}_{int(vtune * 100)}_{state}_{tails}"
+                    name = f"y_{code}_{round(vtune * 100)}_{state}_{tails}"
                     lines += admittance_lines(name, tank)
                     runs.append((code, vtune, state, tails, name))
+                    if state == "a" and tails == "on" and vtune in (TUNING[0], TUNING[-1]):
+                        lines += device_lines(f"{code}_{round(vtune * 100)}")
     body += ".control\n" + "\n".join(lines) + "\n.endc\n"
     return body, runs
 
@@ -80,7 +93,9 @@ def resonance(frequency, conductance, susceptance):
 
 def bench(setting):
     body, runs = deck_body(setting)
-    setting.run("margin", setting.deck("start-up margin", body))
+    log = setting.run("margin", setting.deck("start-up margin", body))
+    labels = [f"{code}_{round(vtune * 100)}" for code in CODES for vtune in (TUNING[0], TUNING[-1])]
+    devices = values(log, [f"{kind}_{label}" for kind in ("gm", "gds") for label in labels])
 
     loaded = {}
     for code, vtune, state, tails, name in runs:
@@ -88,6 +103,7 @@ def bench(setting):
         loaded[(code, vtune, state, tails)] = (record.time, record["g"], record["b"])
 
     worst = {state: np.inf for state in STATES}
+    against_tuning = {}
     for code in CODES:
         for vtune in TUNING:
             for state in STATES:
@@ -99,8 +115,14 @@ def bench(setting):
                     raise BenchError(f"passive tank shows no loss at code {code}, {vtune} V")
                 ratio = (conductance_off - conductance_on) / conductance_off
                 worst[state] = min(worst[state], ratio)
+                key = f"ratio_{state}_{round(vtune * 100):03d}"
+                against_tuning[key] = min(against_tuning.get(key, np.inf), ratio)
 
-    report(ratio_a=worst["a"], ratio_b=worst["b"], ratio_both=worst["both"], cpu_s=setting.cpu_seconds)
+    figures = {"ratio_a": worst["a"], "ratio_b": worst["b"], "ratio_both": worst["both"]}
+    figures.update(against_tuning)
+    figures.update({f"{name}_ms": value * 1e3 for name, value in devices.items()})
+    figures["cpu_s"] = setting.cpu_seconds
+    report(**figures)
 
 
 if __name__ == "__main__":

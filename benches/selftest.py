@@ -20,11 +20,11 @@ TANKS = ((f"{PREFIX}.tpa", f"{PREFIX}.tna"), (f"{PREFIX}.tpb", f"{PREFIX}.tnb"))
 PERIOD = 5e-9
 STATE = 8 * PERIOD
 STROBE = 7 * PERIOD
-STOP = 155e-9
+STOP = 162e-9
 STATES = ("a", "b", "both")
 
 
-def sequence(setting, code, sigma, name, dead_b):
+def sequence_deck(setting, code, sigma, name, dead_b):
     vdd = setting.vdd
     body = sources(vdd, 0.55) + pins(vdd, code, enable=dead_b, test=True)
     body += WHOLE + "\n" + noise_sources(sigma, TANKS) + tran(STOP)
@@ -47,8 +47,7 @@ run
 wrdata {name}.txt {' '.join(vectors)}
 .endc
 """
-    setting.run(name, setting.deck(f"self-test, {name}", body, logic=True))
-    return setting.waves(name, ["tank", "detector", "en_a", "strobe", "so", "so_valid", "done"])
+    return name, setting.deck(f"self-test, {name}", body, logic=True)
 
 
 def rising_edges(time, value, level):
@@ -95,11 +94,14 @@ def read_sequence(record, vdd):
 
 def bench(setting):
     sigma = noise_sigma(setting)
-    choice, _ = band.search(setting, sigma)
+    choice, _, _ = band.search(setting, sigma)
     vdd = setting.vdd
 
-    healthy_bits, healthy = read_sequence(sequence(setting, choice.code, sigma, "healthy", dead_b=False), vdd)
-    dead_bits, dead = read_sequence(sequence(setting, choice.code, sigma, "dead_b", dead_b=True), vdd)
+    runs = {"healthy": False, "dead_b": True}
+    setting.run_together([sequence_deck(setting, choice.code, sigma, name, dead) for name, dead in runs.items()])
+    names = ["tank", "detector", "en_a", "strobe", "so", "so_valid", "done"]
+    healthy_bits, healthy = read_sequence(setting.waves("healthy", names), vdd)
+    dead_bits, dead = read_sequence(setting.waves("dead_b", names), vdd)
 
     wrong = 0
     for bits, states in ((healthy_bits, healthy), (dead_bits, dead)):

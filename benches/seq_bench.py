@@ -71,6 +71,13 @@ def main():
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
+
+    # tools' CPU time, beside the analog benches' own record
+    times = os.times()
+    record = ROOT / "build" / "cpu_seconds.txt"
+    record.parent.mkdir(exist_ok=True)
+    with record.open("a") as file:
+        file.write(f"seq_bench none sample=0 {times.children_user + times.children_system:.1f}\n")
     return 0
 
 

@@ -3,24 +3,12 @@
 import numpy as np
 
 from measure.band import CODES
-from measure.spectrum import mean_frequency
 
 from . import band
-from .circuit import checked, noise_sigma
+from .circuit import noise_sigma
 from .common import main, report
 
 SWEEP = tuple(round(0.15 + 0.1 * step, 2) for step in range(9))
-
-
-def searched(setting, code, vtune):
-    """Output frequency of a point that the band search already ran, read back from its record.
-
-    band.search keeps only the lower and higher end of each code, not which
-    VTUNE gave them, so we measure its record again as settled_frequency does.
-    The name is the one settled_frequency gives by default.
-    """
-    record = setting.waves(f"band_{code}_{int(vtune * 100)}", ["tank"])
-    return 2 * checked(mean_frequency, record.time, record["tank"], band.SETTLE - band.WINDOW, band.SETTLE)
 
 
 def point_name(vtune):
@@ -29,15 +17,14 @@ def point_name(vtune):
 
 def bench(setting):
     sigma = noise_sigma(setting)
-    choice, middle = band.search(setting, sigma)
+    choice, middle, table = band.search(setting, sigma)
     code = choice.code
-    ran = {entry.code for entry in choice.bands}
 
     def frequency(number, vtune):
         if vtune == band.POINTS[1]:
             return middle[number]
-        if number in ran and vtune in band.POINTS:
-            return searched(setting, number, vtune)
+        if number in table and vtune in band.POINTS:
+            return table[number][band.POINTS.index(vtune)]
         return band.settled_frequency(setting, number, vtune, sigma, name=f"tuning_{number}_{point_name(vtune)}")
 
     # sweep in the chosen code

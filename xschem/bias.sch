@@ -122,29 +122,15 @@ C {lab_pin.sym} -360 390 0 0 {name=l_C2_p sig_type=std_logic lab=VB_VAR}
 C {lab_pin.sym} -360 450 0 0 {name=l_C2_m sig_type=std_logic lab=VSS}
 T {3.9 pF: keeps supply noise off the varactors} -330 410 0 0 0.15 0.15 {}
 T {Buffer and detector bias} 100 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 280 0 0 {name=MP8 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VB_BUF stays on. EN_RF turns the buffer off at its cascode gate,
+so the buffer's gates never need to recharge. EN_RF here only
+powers the detectors' bleed and replica currents.} 100 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 280 0 0 {name=MP8 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l_MP8_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 280 0 0 {name=l_MP8_g sig_type=std_logic lab=PREF}
-C {lab_pin.sym} 160 310 0 1 {name=l_MP8_d sig_type=std_logic lab=NBUF}
+C {lab_pin.sym} 160 310 0 1 {name=l_MP8_d sig_type=std_logic lab=VB_BUF}
 C {lab_pin.sym} 160 280 0 1 {name=l_MP8_b sig_type=std_logic lab=VDD}
-T {100 uA} 200 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 420 0 0 {name=MP9 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 390 0 1 {name=l_MP9_s sig_type=std_logic lab=NBUF}
-C {lab_pin.sym} 120 420 0 0 {name=l_MP9_g sig_type=std_logic lab=EN_RFB}
-C {lab_pin.sym} 160 450 0 1 {name=l_MP9_d sig_type=std_logic lab=VB_BUF}
-C {lab_pin.sym} 160 420 0 1 {name=l_MP9_b sig_type=std_logic lab=VDD}
-T {off with EN_RF low} 200 410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 560 0 0 {name=MN11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 530 0 1 {name=l_MN11_d sig_type=std_logic lab=VB_BUF}
-C {lab_pin.sym} 120 560 0 0 {name=l_MN11_g sig_type=std_logic lab=VB_BUF}
-C {lab_pin.sym} 160 590 0 1 {name=l_MN11_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 560 0 1 {name=l_MN11_b sig_type=std_logic lab=VSS}
-T {buffer mirror diode} 200 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 560 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 530 0 1 {name=l_MN12_d sig_type=std_logic lab=VB_BUF}
-C {lab_pin.sym} 320 560 0 0 {name=l_MN12_g sig_type=std_logic lab=EN_RFB}
-C {lab_pin.sym} 360 590 0 1 {name=l_MN12_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 360 560 0 1 {name=l_MN12_b sig_type=std_logic lab=VSS}
+T {125 uA} 200 270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 280 0 0 {name=MP10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 250 0 1 {name=l_MP10_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 280 0 0 {name=l_MP10_g sig_type=std_logic lab=EN_RF}
@@ -158,15 +144,32 @@ C {lab_pin.sym} 580 420 0 1 {name=l_MN13_b sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 280 0 0 {name=MP11 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 250 0 1 {name=l_MP11_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 280 0 0 {name=l_MP11_g sig_type=std_logic lab=PREF}
-C {lab_pin.sym} 820 310 0 1 {name=l_MP11_d sig_type=std_logic lab=VB_DET}
+C {lab_pin.sym} 820 310 0 1 {name=l_MP11_d sig_type=std_logic lab=NDET}
 C {lab_pin.sym} 820 280 0 1 {name=l_MP11_b sig_type=std_logic lab=VDD}
 T {20 uA} 860 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 420 0 0 {name=MN14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 390 0 1 {name=l_MN14_d sig_type=std_logic lab=VB_DET}
-C {lab_pin.sym} 780 420 0 0 {name=l_MN14_g sig_type=std_logic lab=VB_DET}
-C {lab_pin.sym} 820 450 0 1 {name=l_MN14_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 420 0 1 {name=l_MN14_b sig_type=std_logic lab=VSS}
-T {detector bleed diode} 860 410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MN11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 390 0 1 {name=l_MN11_d sig_type=std_logic lab=VB_BUF}
+C {lab_pin.sym} 120 420 0 0 {name=l_MN11_g sig_type=std_logic lab=VB_BUF}
+C {lab_pin.sym} 160 450 0 1 {name=l_MN11_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 420 0 1 {name=l_MN11_b sig_type=std_logic lab=VSS}
+T {buffer mirror diode} 200 410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 420 0 0 {name=MP9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 390 0 1 {name=l_MP9_s sig_type=std_logic lab=NDET}
+C {lab_pin.sym} 780 420 0 0 {name=l_MP9_g sig_type=std_logic lab=EN_RFB}
+C {lab_pin.sym} 820 450 0 1 {name=l_MP9_d sig_type=std_logic lab=VB_DET}
+C {lab_pin.sym} 820 420 0 1 {name=l_MP9_b sig_type=std_logic lab=VDD}
+T {off with EN_RF low} 860 410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 560 0 0 {name=MN14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 530 0 1 {name=l_MN14_d sig_type=std_logic lab=VB_DET}
+C {lab_pin.sym} 780 560 0 0 {name=l_MN14_g sig_type=std_logic lab=VB_DET}
+C {lab_pin.sym} 820 590 0 1 {name=l_MN14_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 560 0 1 {name=l_MN14_b sig_type=std_logic lab=VSS}
+T {detector bleed diode} 860 550 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 560 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 1 {name=l_MN12_d sig_type=std_logic lab=VB_DET}
+C {lab_pin.sym} 980 560 0 0 {name=l_MN12_g sig_type=std_logic lab=EN_RFB}
+C {lab_pin.sym} 1020 590 0 1 {name=l_MN12_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 560 0 1 {name=l_MN12_b sig_type=std_logic lab=VSS}
 C {ipin.sym} 1200 -300 0 0 {name=p1 lab=IREF}
 C {ipin.sym} 1200 -270 0 0 {name=p2 lab=EN_A}
 C {ipin.sym} 1200 -240 0 0 {name=p3 lab=EN_B}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 0 -90 0 1 {name=l_M1_d sig_type=std_logic lab=NC}
 C {lab_pin.sym} -40 -60 0 0 {name=l_M1_g sig_type=std_logic lab=GA}
 C {lab_pin.sym} 0 -30 0 1 {name=l_M1_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 -60 0 1 {name=l_M1_b sig_type=std_logic lab=VSS}
-T {2 mA, 20 times the bias diode} 40 -70 0 0 0.15 0.15 {}
+T {2.5 mA, 20 times the bias diode} 40 -70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=M2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 1 {name=l_M2_d sig_type=std_logic lab=NC}
 C {lab_pin.sym} 180 -60 0 0 {name=l_M2_g sig_type=std_logic lab=GB}
@@ -38,11 +38,11 @@ C {lab_pin.sym} 120 -250 0 1 {name=l_M3_d sig_type=std_logic lab=ND}
 C {lab_pin.sym} 80 -220 0 0 {name=l_M3_g sig_type=std_logic lab=NG}
 C {lab_pin.sym} 120 -190 0 1 {name=l_M3_s sig_type=std_logic lab=NC}
 C {lab_pin.sym} 120 -220 0 1 {name=l_M3_b sig_type=std_logic lab=VSS}
-T {cascode, off when EN_RF is low} 160 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 340 -300 0 0 {name=R3 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {cascode, off when EN_RF is low, the buffer's only switch} 160 -230 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 340 -300 0 0 {name=R3 w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 340 -330 0 0 {name=l_R3_p sig_type=std_logic lab=EN_RF}
 C {lab_pin.sym} 340 -270 0 0 {name=l_R3_m sig_type=std_logic lab=NG}
-T {slows the cascode gate to about 2 ns} 370 -310 0 0 0.15 0.15 {}
+T {about 1 kohm: the cascode follows EN_RF in about 1 ns} 370 -310 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 340 -160 0 0 {name=C3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 -190 0 0 {name=l_C3_p sig_type=std_logic lab=NG}
 C {lab_pin.sym} 340 -130 0 0 {name=l_C3_m sig_type=std_logic lab=VSS}

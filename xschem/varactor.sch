@@ -10,7 +10,7 @@ and the oxide never sees the tank's DC level.
 600 fF, five times the varactor, keeps most of its swing.} -300 -160 0 0 0.2 0.2 {}
 T {66 um at minimum L: 960 MHz of output tuning
 with the C-V centre near VTUNE 0.55 V.} -300 100 0 0 0.2 0.2 {}
-T {26 kohm feeds keep the bias
+T {65 kohm feeds keep the bias
 out of the tank's Q.} 100 -160 0 0 0.2 0.2 {}
 T {Source and drain fed through a resistor:
 the halves are then a differential load
@@ -21,10 +21,10 @@ C {lab_pin.sym} -200 -50 0 0 {name=l2 sig_type=std_logic lab=GP}
 C {sg13g2_pr/cap_cmim.sym} -80 -80 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 -110 0 0 {name=l3 sig_type=std_logic lab=TN}
 C {lab_pin.sym} -80 -50 0 0 {name=l4 sig_type=std_logic lab=GN}
-C {sg13g2_pr/rppd.sym} 60 -80 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 60 -80 0 0 {name=R1 w=0.5e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 -110 0 0 {name=l5 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 60 -50 0 0 {name=l6 sig_type=std_logic lab=VB_VAR}
-C {sg13g2_pr/rppd.sym} 160 -80 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 -80 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 -110 0 0 {name=l7 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 160 -50 0 0 {name=l8 sig_type=std_logic lab=VB_VAR}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=M1 l=0.13u w=66u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}

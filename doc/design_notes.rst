@@ -1,0 +1,137 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and
+the fix. Figures are from the schematic at the typical corner unless a corner
+is named.
+
+First oscillation at 15.2 GHz
+-----------------------------
+
+With the 0.5 nH coil of bitchirp architecture (section Blocks and ports) the tank oscillated at 15.2 GHz. The pair and
+varactor capacitance at the operating point was about 145 fF differential, not
+the 230 fF of the budget. We raised the coil to 0.85 nH differential (two
+0.265 nH halves coupled by 0.6), which also raises the tank resistance, and
+resized the bank and varactors around it.
+
+Bank span of 11.6 %
+-------------------
+
+The first bank (13.5, 27 and 54 fF a side) moved the output by 11.6 % over the
+seven steps, against 7.3 to 8.1 %. The MIMs and switches were scaled by 0.65,
+which gives 7.7 % and a step of 260 to 290 MHz at the output.
+
+Centre taps carried only 20 mV at 2f
+------------------------------------
+
+With the varactors' source and drain tied straight to VTUNE, each varactor
+half was a capacitor from a tank node to AC ground, so the tank showed about
+0.5 pF of common-mode capacitance at the taps and the 2f current had nowhere to
+build a voltage. The varactor's source and drain now reach VTUNE through a
+10 kohm resistor. The node is a virtual ground for the differential signal, but
+it floats at 2f, so the varactors no longer load the common mode. The taps went
+from about 20 mV to 50 mV, and to 80 mV once the feed was retuned.
+
+Common-mode peak below 24 GHz
+-----------------------------
+
+Each change to the buffer's input moved the common-mode peak, which is set by
+the feed inductance against everything seen at the tap. After the buffer's
+coupling capacitors grew to 600 fF the peak sat at 22.5 GHz. The feed
+inductance was set to 0.132 nH, and later to 0.122 nH (see below). The peak is
+about 90 ohm, and 12 GHz is only 16 to 17 dB lower, against the 20 dB asked of the trap in bitchirp architecture (section Blocks
+and ports). The output's
+fundamental rejection (60 dB at the load) does not suffer from it, but the
+figure stays below that number.
+
+Buffer gain of 0.36
+-------------------
+
+The first buffer had 150 fF input coupling capacitors against a 200 fF gate,
+so only half of the tap voltage reached the gate, and its drain resonated at
+29 GHz. The coupling capacitors are now 600 fF and the drain MIM 600 fF, which
+gives a gain of 0.75 from both taps in phase to the 50 ohm load.
+
+Buffer output 15 ns late
+------------------------
+
+The buffer's gate bias resistors (10 kohm) with 0.8 pF of coupling and gate
+capacitance took about 5 ns per time constant to follow VB_BUF when EN_RF rose,
+so the output was still growing when the main bench measured it. They are now
+2.7 kohm, which is still a thousand times the gate's impedance at 24 GHz.
+
+Buffer still growing 13 ns after EN_RF
+--------------------------------------
+
+EN_RF first switched the buffer's mirror (VB_BUF) and its cascode gate. The
+mirror line then had to recharge both 80 um gates through their bias
+resistors, and the output at slow_hot was still 7 dB short 13 ns after the
+enable, which read as -25 dBm. VB_BUF now stays on, and EN_RF turns the buffer
+off at its cascode gate alone, through about 1 kohm, so the buffer settles in a
+few ns. EN_RF in the bias block now powers the detectors' bleed and replica
+currents instead.
+
+Output power at slow_hot
+------------------------
+
+After that fix the output at slow_hot was -18.7 dBm, just under the row. The
+taps carry about 30 % less 2f there than at tt, because the swing is smaller.
+The buffer's current went from 2 to 2.5 mA a side and the feed inductance from
+0.132 to 0.122 nH, which moves the common-mode peak to 23.4 to 24 GHz. The
+output at slow_hot is now -17.6 dBm, which meets the row with little margin.
+
+Margin of 2.14 at slow_hot
+--------------------------
+
+With 1.5 mA tails a core alone reached a ratio of only 2.14 at slow_hot, too
+close to 2 for a mismatch run. The tail line diode was cut to 4.8 um, so the
+tails carry 2 mA at the typical corner. The bank bleeders and the varactor bias
+feeds were then moved from 5 to 10 kohm rppd to 65 kohm rhigh, because the
+bleeders loaded the tank through the open bits' MIMs. The worst of 40 samples
+is now above 2.4 at slow_hot.
+
+Sequencer enables arrive 20 ns after EN
+---------------------------------------
+
+The main bench first measured a tank that had just started, because the reset
+and input synchronisers take four clock cycles from EN to the tail switches.
+With the reset held low from time zero, the co-simulated flops saw no reset
+edge and started at zero by chance, which hid two of those cycles and made a
+TEST raised with the reset never start a test. The benches now pulse the reset
+low at 0.1 ns, release it with EN and TEST at 0.25 ns, and the main bench
+measures from 31 to 34 ns.
+
+xschem exit status 10
+---------------------
+
+xschem wrote the netlists but exited with status 10 whenever a schematic port's
+direction differed from its symbol's pin. The Makefile stops on that status, so
+every port in the schematics now matches its symbol.
+
+ngspice lower-cases the compiled sequencer's path
+-------------------------------------------------
+
+d_cosim's file argument is lower-cased by ngspice, so a path with capitals never
+opens, and ngspice then runs on with the sequencer's outputs at 0 V. The benches
+link the compiled sequencer into their run folder under a lower-case name, and a
+failure to open any file fails the bench.
+
+Core devices see 1.57 V
+-----------------------
+
+With the larger coil and the 65 kohm feeds the tank resistance is near 2 kohm,
+so the swing is limited by the supply, not by the tail current. The pair's
+drain swings about 1.55 V against its source and the other drain at tt, above
+the 1.5 V that bitchirp architecture sets for any two terminals of an sg13_lv
+device. Lowering the tail current would bring the swing down, but the phase
+noise has only 3 dB of margin at slow_hot and the start-up margin 0.5. The item
+stays on the pending list.
+
+A dead core B also stops core A in the last state
+-------------------------------------------------
+
+The self-test bench kills core B by pulling its tail gate to VSS through 1 ohm.
+When both cores are enabled, core B's tail switch joins that short to the
+shared tail line, so core A loses its bias too and the last state reads 0. The
+expected bits follow the tank, so the bench scores this correctly, but note
+that a gate short in one core's tail stops both cores in the last state.
