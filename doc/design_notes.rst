@@ -116,12 +116,13 @@ opens, and ngspice then runs on with the sequencer's outputs at 0 V. The benches
 link the compiled sequencer into their run folder under a lower-case name, and a
 failure to open any file fails the bench.
 
-Core devices see 1.57 V
+Core devices see 1.55 V
 -----------------------
 
 With the larger coil and the 65 kohm feeds the tank resistance is near 2 kohm,
 so the swing is limited by the supply, not by the tail current. The pair's
-drain swings about 1.55 V against its source and the other drain at tt, above
+drain swings about 1.55 V against its source and the other drain at tt (1.51 V
+at slow_cold, 1.47 V at fast_hot), above
 the 1.5 V that bitchirp architecture sets for any two terminals of an sg13_lv
 device. Lowering the tail current would bring the swing down, but the phase
 noise has only 3 dB of margin at slow_hot and the start-up margin 0.5. The item
