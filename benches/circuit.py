@@ -13,6 +13,10 @@ TANKS = (("xana.tpa", "xana.tna"), ("xana.tpb", "xana.tnb"))
 ANALOG = "XANA vdd 0 iref vtune b0 b1 b2 en_a en_b en_rf vth strobe comp rfout bitchirp_analog"
 WHOLE = "XTOP vdd 0 iref vtune band0 band1 band2 en clk rst_n test vth rfout so so_valid done bitchirp"
 
+# the analog macro inside WHOLE, and its tanks
+WHOLE_ANALOG = "xtop.xana"
+WHOLE_TANKS = tuple((f"{WHOLE_ANALOG}.tp{core}", f"{WHOLE_ANALOG}.tn{core}") for core in "ab")
+
 
 def sources(vdd, vtune, threshold=THRESHOLD):
     """Supply, reference current, tuning voltage, comparator threshold and the 50 ohm load."""

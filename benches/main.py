@@ -5,12 +5,28 @@ import numpy as np
 from measure.spectrum import harmonic_amplitude, mean_frequency, power_dbm
 
 from . import band
-from .circuit import ANALOG, WHOLE, band_inputs, checked, logic_input, noise_sigma, noise_sources, pins, sources, tran
+from .circuit import (
+    ANALOG,
+    WHOLE,
+    WHOLE_ANALOG,
+    WHOLE_TANKS,
+    band_inputs,
+    checked,
+    logic_input,
+    noise_sigma,
+    noise_sources,
+    pins,
+    sources,
+    tran,
+)
 from .common import BenchError, main, report
 from .stress import largest_terminal_voltage, saved_nodes
 
-PREFIX = "xtop.xana"
-TANKS = ((f"{PREFIX}.tpa", f"{PREFIX}.tna"), (f"{PREFIX}.tpb", f"{PREFIX}.tnb"))
+PREFIX = WHOLE_ANALOG
+TANKS = WHOLE_TANKS
+TAPS = [f"{PREFIX}.cta", f"{PREFIX}.ctb"]
+# vectors of main.txt, in the order they are written
+RECORD = ["tank", "rfout", "supply", *TAPS, *saved_nodes(PREFIX)]
 STOP = 34e-9
 WINDOW = 3e-9
 
@@ -46,12 +62,11 @@ def bench(setting):
     code = choice.code
 
     # whole circuit, normal mode
-    nodes = saved_nodes(PREFIX)
-    taps = [f"{PREFIX}.cta", f"{PREFIX}.ctb"]
-    vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in taps + nodes]
+    nodes = RECORD[3:]
+    vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in nodes]
     body = sources(setting.vdd, 0.55) + pins(setting.vdd, code) + WHOLE + "\n"
     body += noise_sources(sigma, TANKS) + tran(STOP)
-    body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *taps, *nodes]) + " i(VDD)\n"
+    body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *nodes]) + " i(VDD)\n"
     body += f"""
 .control
 run
@@ -59,8 +74,7 @@ wrdata main.txt {' '.join(vectors)}
 .endc
 """
     setting.run("main", setting.deck("bitchirp main", body, logic=True))
-    names = ["tank", "rfout", "supply", *taps, *nodes]
-    record = setting.waves("main", names)
+    record = setting.waves("main", RECORD)
     time = record.time
     start = STOP - WINDOW
 
@@ -70,8 +84,8 @@ wrdata main.txt {' '.join(vectors)}
     first = checked(harmonic_amplitude, time, record["rfout"], tank, start, STOP, base_frequency=tank)
     inside = (time >= start) & (time <= STOP)
     supply = -np.trapezoid(record["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    tap_a = checked(harmonic_amplitude, time, record[taps[0]], fout, start, STOP, base_frequency=tank)
-    tap_b = checked(harmonic_amplitude, time, record[taps[1]], fout, start, STOP, base_frequency=tank)
+    tap_a = checked(harmonic_amplitude, time, record[TAPS[0]], fout, start, STOP, base_frequency=tank)
+    tap_b = checked(harmonic_amplitude, time, record[TAPS[1]], fout, start, STOP, base_frequency=tank)
     stress = largest_terminal_voltage(record, PREFIX)
 
     peaks = [common_mode(setting, c, v) for c in (0, 7) for v in (0.15, 0.95)]

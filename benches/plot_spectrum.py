@@ -7,15 +7,11 @@ import numpy as np
 
 from measure.waveform import read_wrdata, resample_uniform
 
-from .main import STOP, WINDOW
-from .stress import saved_nodes
-
-PREFIX = "xtop.xana"
+from .main import RECORD, STOP, WINDOW
 
 
 def spectrum(folder):
-    names = ["tank", "rfout", "supply", f"{PREFIX}.cta", f"{PREFIX}.ctb", *saved_nodes(PREFIX)]
-    record = read_wrdata(Path(folder) / "main.txt", names=names)
+    record = read_wrdata(Path(folder) / "main.txt", names=RECORD)
     grid, samples = resample_uniform(record.time, record["rfout"], STOP - WINDOW, STOP, 2 ** 13)
     window = np.hanning(samples.size)
     amplitude = 2 * np.abs(np.fft.rfft(samples * window)) / window.sum()

@@ -12,11 +12,11 @@ import numpy as np
 from measure.startup import envelope
 
 from . import band
-from .circuit import WHOLE, checked, noise_sigma, noise_sources, pins, sources, tran
+from .circuit import WHOLE, WHOLE_ANALOG, WHOLE_TANKS, checked, noise_sigma, noise_sources, pins, sources, tran
 from .common import BenchError, main, report
 
-PREFIX = "xtop.xana"
-TANKS = ((f"{PREFIX}.tpa", f"{PREFIX}.tna"), (f"{PREFIX}.tpb", f"{PREFIX}.tnb"))
+PREFIX = WHOLE_ANALOG
+TANKS = WHOLE_TANKS
 PERIOD = 5e-9
 STATE = 8 * PERIOD
 STROBE = 7 * PERIOD
