@@ -35,31 +35,31 @@ worst value over the corners named, and over the 40 fixed-seed mismatch samples
 where the row has them. No figure here comes from an extracted layout or from
 the model.
 
-| Row | Figure | Limit | Worst | Corners | Source |
-|---|---|---|---|---|---|
-| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.000 GHz | tt | schematic |
-| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.273 GHz (24.000 to 24.273) | all four | schematic |
-| output_power | main.p_out_dbm | at least -18 dBm | -17.64 dBm (slow_hot), -10.99 at tt | all four | schematic |
-| fundamental_rejection | main.h1_rej_db | at least 30 dB | 56.8 dB (slow_hot) | all four | schematic |
-| supply_power | main.p_supply_mw | at most 30 mW | 11.4 mW | tt | schematic |
-| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.682 GHz (slow_hot) | all four | schematic |
-| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.488 GHz (tt) | all four | schematic |
-| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.13 ns (slow_hot) | all four | schematic |
-| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.13 ns (slow_hot) | all four | schematic |
-| startup_both | startup.t80_both_ns | at most 20 ns | 1.66 ns (slow_cold) | all four | schematic |
-| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0014 deg | all four | schematic |
-| margin_core_a | margin.ratio_a | at least 2 | 2.56 (slow_hot, sample 37) | slow_cold, slow_hot, 40 samples | schematic |
-| margin_core_b | margin.ratio_b | at least 2 | 2.57 (slow_hot, sample 2) | slow_cold, slow_hot, 40 samples | schematic |
-| margin_both | margin.ratio_both | at least 2 | 4.90 (slow_hot, sample 37) | slow_cold, slow_hot, 40 samples | schematic |
-| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -95.2 dBc/Hz (slow_hot), an estimate from .noise and Leeson's equation | all four | schematic |
-| selftest_bits | selftest.bits_wrong | 0 | 0 | all four | schematic |
-| sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL |
-| sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL |
-| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | not built | slow_cold, slow_hot | model |
-| model_frequency | model.freq_err_pct | at most 0.3 % | not built | all four | model |
-| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | not built | all four | model |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | not built | all four | model |
-| sequencer_setup, _hold, _routing | seq_flow | slack at least 0, no violation | not built | once | routed logic |
+| Row | Figure | Limit | Worst | Corners | Source | Made by |
+|---|---|---|---|---|---|---|
+| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.000 GHz | tt | schematic | `signoff run`, bench main |
+| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.273 GHz (24.000 to 24.273) | all four | schematic | `signoff run`, bench main |
+| output_power | main.p_out_dbm | at least -18 dBm | -17.64 dBm (slow_hot), -10.99 at tt | all four | schematic | `signoff run`, bench main |
+| fundamental_rejection | main.h1_rej_db | at least 30 dB | 56.8 dB (slow_hot) | all four | schematic | `signoff run`, bench main |
+| supply_power | main.p_supply_mw | at most 30 mW | 11.4 mW | tt | schematic | `signoff run`, bench main |
+| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.682 GHz (slow_hot) | all four | schematic | `signoff run`, bench tuning |
+| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.488 GHz (tt) | all four | schematic | `signoff run`, bench tuning |
+| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.13 ns (slow_hot) | all four | schematic | `signoff run`, bench startup |
+| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.13 ns (slow_hot) | all four | schematic | `signoff run`, bench startup |
+| startup_both | startup.t80_both_ns | at most 20 ns | 1.66 ns (slow_cold) | all four | schematic | `signoff run`, bench startup |
+| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0014 deg | all four | schematic | `signoff run`, bench startup |
+| margin_core_a | margin.ratio_a | at least 2 | 2.56 (slow_hot, sample 37) | slow_cold, slow_hot, 40 samples | schematic | `signoff run`, bench margin |
+| margin_core_b | margin.ratio_b | at least 2 | 2.57 (slow_hot, sample 2) | slow_cold, slow_hot, 40 samples | schematic | `signoff run`, bench margin |
+| margin_both | margin.ratio_both | at least 2 | 4.90 (slow_hot, sample 37) | slow_cold, slow_hot, 40 samples | schematic | `signoff run`, bench margin |
+| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -95.2 dBc/Hz (slow_hot), an estimate from .noise and Leeson's equation | all four | schematic | `signoff run`, bench phasenoise |
+| selftest_bits | selftest.bits_wrong | 0 | 0 | all four | schematic | `signoff run`, bench selftest |
+| sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
+| sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
+| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | not built | slow_cold, slow_hot | model | not built |
+| model_frequency | model.freq_err_pct | at most 0.3 % | not built | all four | model | not built |
+| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | not built | all four | model | not built |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | not built | all four | model | not built |
+| sequencer_setup, _hold, _routing | seq_flow | slack at least 0, no violation | not built | once | routed logic | not built |
 
 Rows that are not built, and the figures that miss a target of the
 architecture, are listed with their reasons in `signoff/pending`. The phase-noise
