@@ -52,7 +52,7 @@ main: all
 	$(PYTHON) -m benches.plot_spectrum build/signoff/bitchirp.sim.main/spec/main/tt build/main_spectrum.png
 
 seq-bench: rtl
-	$(PYTHON) benches/seq_bench.py
+	$(PYTHON) -m benches.seq_bench
 
 pending:
 	@cat signoff/pending

@@ -145,7 +145,12 @@ def main(bench):
     except Exception as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
+    record_cpu(name, setting.corner, setting.seed, setting.cpu_seconds)
+
+
+def record_cpu(name, corner, seed, seconds):
+    """Append one run's simulator CPU time to build/cpu_seconds.txt."""
     record = ROOT / "build" / "cpu_seconds.txt"
     record.parent.mkdir(exist_ok=True)
     with record.open("a") as file:
-        file.write(f"{name} {setting.corner} sample={setting.seed or 0} {setting.cpu_seconds:.1f}\n")
+        file.write(f"{name} {corner} sample={seed or 0} {seconds:.1f}\n")

@@ -25,8 +25,9 @@ from .stress import largest_terminal_voltage, saved_nodes
 PREFIX = WHOLE_ANALOG
 TANKS = WHOLE_TANKS
 TAPS = [f"{PREFIX}.cta", f"{PREFIX}.ctb"]
+NODES = [*TAPS, *saved_nodes(PREFIX)]
 # vectors of main.txt, in the order they are written
-RECORD = ["tank", "rfout", "supply", *TAPS, *saved_nodes(PREFIX)]
+RECORD = ["tank", "rfout", "supply", *NODES]
 STOP = 34e-9
 WINDOW = 3e-9
 
@@ -62,11 +63,10 @@ def bench(setting):
     code = choice.code
 
     # whole circuit, normal mode
-    nodes = RECORD[3:]
-    vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in nodes]
+    vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in NODES]
     body = sources(setting.vdd, 0.55) + pins(setting.vdd, code) + WHOLE + "\n"
     body += noise_sources(sigma, TANKS) + tran(STOP)
-    body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *nodes]) + " i(VDD)\n"
+    body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *NODES]) + " i(VDD)\n"
     body += f"""
 .control
 run

@@ -15,8 +15,8 @@ from .common import BenchError, main, report, values
 
 CODES = (0, 7)
 TUNING = tuple(round(0.15 + 0.1 * step, 2) for step in range(9))
+# tails enabled in each state, and equally the tanks driven to measure it
 STATES = {"a": (1, 0), "b": (0, 1), "both": (1, 1)}
-DRIVE = {"a": (1, 0), "b": (0, 1), "both": (1, 1)}
 SWEEP = (10.5e9, 14.5e9, 11)
 
 
@@ -61,7 +61,7 @@ def deck_body(setting):
             lines.append(f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}")
         for vtune in TUNING:
             lines.append(f"alter vvt dc = {vtune}")
-            for state, (drive_a, drive_b) in DRIVE.items():
+            for state, (drive_a, drive_b) in STATES.items():
                 lines.append(f"alter @idrivea[acmag] = {drive_a}")
                 lines.append(f"alter @idriveb[acmag] = {drive_b}")
                 tank = TANKS[1] if state == "b" else TANKS[0]

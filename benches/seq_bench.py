@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Sequencer bench: the Verilator self-checking bench and the Icarus reset test."""
 
 import os
@@ -7,6 +6,8 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .common import record_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "selftest_seq.sv"
@@ -72,12 +73,8 @@ def main():
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
 
-    # tools' CPU time, beside the analog benches' own record
     times = os.times()
-    record = ROOT / "build" / "cpu_seconds.txt"
-    record.parent.mkdir(exist_ok=True)
-    with record.open("a") as file:
-        file.write(f"seq_bench none sample=0 {times.children_user + times.children_system:.1f}\n")
+    record_cpu("seq_bench", "none", "", times.children_user + times.children_system)
     return 0
 
 
