@@ -136,3 +136,29 @@ When both cores are enabled, core B's tail switch joins that short to the
 shared tail line, so core A loses its bias too and the last state reads 0. The
 expected bits follow the tank, so the bench scores this correctly, but note
 that a gate short in one core's tail stops both cores in the last state.
+
+Comparator hysteresis of 7 mV
+-----------------------------
+
+With the StrongARM outputs driving the SR latch's NAND gates directly, the
+comparator unit bench showed about 7 mV of hysteresis, because a NAND input
+loads its latch node differently in its two states. Two inverters now sit
+between each latch node and the SR latch, so both sides see the same load.
+
+Detector fall slower than 10 ns for a large swing
+-------------------------------------------------
+
+The detector's 5 uA bleed discharges its 96 fF hold capacitor at about
+35 mV/ns. With 0.6 V peak at its input, the unit bench gives a fall to 10 %
+of 12.0 ns at slow_cold and 10.4 ns at slow_hot, inside the 15 ns limit but
+over the 10 ns target. A larger bleed would cost step size at fast_hot, where
+the step is already only 152 mV for 0.3 V peak. Left as it is.
+
+Tail current read high after 12 ns
+----------------------------------
+
+The first start-up runs lasted 12 ns. The tail line recovers from the charge
+that it shares with a tail gate with a time constant of 7 to 10 ns, so the core
+current was still rising at the end, and the current 5 ns after enable read
+about 1.5 points high against it. The runs now last 22 ns, and the bench fails
+if the core current of the last two 2 ns windows differs by more than 0.5 %.
