@@ -67,3 +67,72 @@ units: netlists
 	@printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' '.param vdd=1.2' '.temp 27' > build/units/tt/corner.inc
 	cd build/units/tt && ngspice -b $(CURDIR)/tests/cases/peakdet_unit.sp | grep -E '^failures'
 	cd build/units/tt && ngspice -b $(CURDIR)/tests/cases/comparator_unit.sp | grep -E '^failures'
+
+# Detector and comparator over 40 mismatch samples at slow_hot. Not part of check.
+.PHONY: detector-mismatch
+detector-mismatch: netlists
+	$(PYTHON) -m benches.detector_run
+
+# ---------------------------------------------------------------------------
+# Crossed corners: each block's shortest bench at the crossings of the
+# specification's ranges that the locked corners do not visit. Not part of
+# check. The crossings run one after another and signoff sim runs one bench
+# at a time, because the band search and start-up benches already run their
+# decks side by side.
+
+CROSSED_CONFIG = targets/crossed.toml
+CROSSED_CORNERS = slow_cold_high_vdd fast_hot_low_vdd fast_hot_wcs slow_cold_bcs slow_hot_bcs
+CROSSED_BENCHES = tuning margin startup main
+CROSSED_UNITS = peakdet_unit comparator_unit
+TIMED = /usr/bin/time -f '%e %U %S'
+
+.PHONY: crossed
+
+crossed: all layout
+	rm -rf build/crossed
+	@mkdir -p build/crossed
+	git describe --always --dirty > build/crossed/commit.txt
+	$(MAKE) -j1 --no-print-directory $(CROSSED_CORNERS:%=build/crossed/%/done)
+	$(PYTHON) -m benches.crossed_report build/crossed doc/crossed_corners.rst
+
+# A missed row makes signoff exit 1, and a crashed deck stops ngspice. Both are
+# kept going, so that the report can list every miss with its error.
+build/crossed/%/done: CROSSED_SIM = signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $* --samples 0 -j 1 --out $(@D)/signoff
+build/crossed/%/done:
+	@mkdir -p $(@D)/units
+	@echo '$(CROSSED_SIM)' > $(@D)/command.txt
+	-$(TIMED) -o $(@D)/signoff.time $(CROSSED_SIM) > $(@D)/signoff.txt 2>&1
+	@printf '%s\n' 'set num_threads=1' $(foreach osdi,psp103 psp103_nqs r3_cmc mosvar,'osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$(osdi).osdi') > $(@D)/units/.spiceinit
+	@echo '.include $(CURDIR)/$(@D)/signoff/spec/tuning/$*/header.spice' > $(@D)/units/corner.inc
+	-cd $(@D)/units && for deck in $(CROSSED_UNITS); do \
+	  $(TIMED) -o $$deck.time ngspice -b $(CURDIR)/tests/cases/$$deck.sp > $$deck.log 2>&1 & \
+	done; wait
+	@touch $@
+
+# ---------------------------------------------------------------------------
+# Drawn VCO core: the GDS from its layout script, and a picture for the
+# datasheet. The GDS stays in build/, the picture is committed.
+
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png
+
+layout: build/gds/vco_core.gds build/extracted/vco_core_merged.spice
+
+signoff: layout
+
+build/gds/vco_core.gds: layout/vco_core.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/vco_core.py
+	@test -s $@
+
+# Magic's netlist has a transistor for every finger. The benches simulate
+# the same netlist with each device's fingers merged, which is four times as
+# fast and keeps every parasitic capacitor.
+build/extracted/vco_core_merged.spice: build/gds/vco_core.gds build/xschem/vco_core.spice layout/merge_fingers.py
+	signoff extract -D merged= signoff/vco_core.toml vco_core
+	$(PYTHON) -m layout.merge_fingers build/extracted/vco_core.spice $@
+
+layout-png: build/gds/vco_core.gds
+	$(KLAYOUT) -r layout/vco_core_png.py
+	@test -s doc/vco_core_layout.png

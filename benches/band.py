@@ -1,24 +1,33 @@
 """Band search: settled frequencies of each code at three tuning voltages, and the choice."""
 
-from measure.band import CODES, choose_band
+from measure.band import BAND_CENTRE, CODES, choose_band
 from measure.spectrum import mean_frequency
 
-from .circuit import ANALOG, band_inputs, checked, logic_input, noise_sources, sources, tran
+from .circuit import ANALOG, TANKS, band_inputs, checked, logic_input, sources, tran
+from .common import BenchError
 
 POINTS = (0.15, 0.55, 0.95)
-SETTLE = 4e-9
-WINDOW = 1.5e-9
+SETTLE = 3.5e-9
+WINDOW = 1e-9
+WORKERS = 3
+
+# codes that set the bank's slope
+PROBES = (2, 5)
+
+# Only the settled frequency is read, so a short current pulse across each
+# tank starts the cores. Start-up from noise is the start-up bench's.
+KICK = "pwl(0 0 10p 20u 20p 0)"
 
 
-def settled_frequency(setting, code, vtune, sigma, name=None):
-    """Output frequency (twice the tank's) of the analog macro, both cores on, in Hz."""
-    name = name or f"band_{code}_{round(vtune * 100)}"
+def band_deck(setting, code, vtune, name):
     vdd = setting.vdd
     body = sources(vdd, vtune) + band_inputs(code, vdd)
     for node in ("en_a", "en_b", "en_rf"):
         body += logic_input(node, 1, vdd)
     body += logic_input("strobe", 0, vdd)
-    body += ANALOG + "\n" + noise_sources(sigma) + tran(SETTLE)
+    body += ANALOG + "\n"
+    body += "".join(f"IKICK{index} {positive} {negative} {KICK}\n" for index, (positive, negative) in enumerate(TANKS))
+    body += tran(SETTLE)
     body += f"""
 .save v(xana.tpa) v(xana.tna)
 .control
@@ -26,27 +35,71 @@ run
 wrdata {name}.txt v(xana.tpa)-v(xana.tna)
 .endc
 """
-    setting.run(name, setting.deck(f"band {code} at {vtune} V", body))
-    record = setting.waves(name, ["tank"])
-    return 2 * checked(mean_frequency, record.time, record["tank"], SETTLE - WINDOW, SETTLE)
+    return name, setting.deck(f"band {code} at {vtune} V", body)
 
 
-def search(setting, sigma):
-    """Chosen code, the output frequency of every code at 0.55 V, and the
-    frequencies at 0.15, 0.55 and 0.95 V of the codes that got all three.
+def settled_frequencies(setting, points, prefix="band"):
+    """Output frequency (twice the tank's) of the analog macro, both cores on, in Hz,
+    for each (code, vtune) in ``points``. The runs go side by side."""
+    decks = [band_deck(setting, code, vtune, f"{prefix}_{code}_{round(vtune * 100):03d}") for code, vtune in points]
+    setting.run_together(decks, workers=WORKERS)
+    found = {}
+    for (code, vtune), (name, _) in zip(points, decks):
+        record = setting.waves(name, ["tank"])
+        found[(code, vtune)] = 2 * checked(mean_frequency, record.time, record["tank"], SETTLE - WINDOW, SETTLE)
+    return found
+
+
+def settled_frequency(setting, code, vtune, prefix="band"):
+    return settled_frequencies(setting, [(code, vtune)], prefix)[(code, vtune)]
+
+
+def predicted_middles(probed):
+    """Frequencies at 0.55 V of every code from two probed codes.
+
+    The bank adds capacitance in equal steps, so 1 / f^2 is a straight line
+    in the code.
+    """
+    (low, f_low), (high, f_high) = sorted(probed.items())
+    slope = (f_high**-2 - f_low**-2) / (high - low)
+    if not slope > 0:
+        raise BenchError(f"frequency does not fall with the band code ({f_low:.4g} Hz, {f_high:.4g} Hz)")
+    return {code: (f_low**-2 + (code - low) * slope) ** -0.5 for code in CODES}
+
+
+def search(setting):
+    """Chosen code, the output frequencies at 0.55 V of the codes simulated,
+    and the frequencies at 0.15, 0.55 and 0.95 V of the codes that got all three.
     The choice follows the rule of measure.band.choose_band.
 
-    Every code is simulated at 0.55 V first. With a band step near 270 MHz
-    and about 1 GHz of tuning, only the three codes nearest 24.125 GHz there
-    can cover the band, so only they get the two end points and the search
-    costs 14 runs instead of 24.
+    Two codes at 0.55 V predict the rest, and the three codes predicted
+    nearest 24.125 GHz are simulated there, with a code beyond them when the
+    nearest sits at the edge. Their ends are then simulated nearest first,
+    and the first code that covers the band is the rule's choice, because
+    every other covering code lies further from 24.125 GHz at 0.55 V. With
+    about 1 GHz of tuning and a step near 270 MHz no code further out can
+    cover, so the search usually costs 5 to 7 runs instead of 24.
     """
-    middle = {code: settled_frequency(setting, code, 0.55, sigma) for code in CODES}
-    near = sorted(CODES, key=lambda code: abs(middle[code] - 24.125e9))[:3]
+    middle = POINTS[1]
+    found = settled_frequencies(setting, [(code, middle) for code in PROBES])
+    predicted = predicted_middles({code: found[(code, middle)] for code in PROBES})
+    near = sorted(sorted(CODES, key=lambda code: abs(predicted[code] - BAND_CENTRE))[:3])
+
+    while True:
+        found.update(settled_frequencies(setting, [(code, middle) for code in near if (code, middle) not in found]))
+        nearest = min(near, key=lambda code: abs(found[(code, middle)] - BAND_CENTRE))
+        outer = nearest - 1 if nearest == near[0] else nearest + 1 if nearest == near[-1] else None
+        if outer is None or outer not in CODES or outer in near:
+            break
+        near = sorted(near + [outer])
+
     table = {}
-    for code in near:
-        low = settled_frequency(setting, code, POINTS[0], sigma)
-        high = settled_frequency(setting, code, POINTS[2], sigma)
-        table[code] = (low, middle[code], high)
-    choice = checked(choose_band, table, codes=sorted(near))
-    return choice, middle, table
+    for code in sorted(near, key=lambda code: abs(found[(code, middle)] - BAND_CENTRE)):
+        found.update(settled_frequencies(setting, [(code, POINTS[0]), (code, POINTS[2])]))
+        table[code] = tuple(found[(code, vtune)] for vtune in POINTS)
+        if checked(choose_band, {code: table[code]}, codes=[code]).covers:
+            break
+
+    choice = checked(choose_band, table, codes=sorted(table))
+    middles = {code: value for (code, vtune), value in found.items() if vtune == middle}
+    return choice, middles, table

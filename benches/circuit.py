@@ -4,14 +4,50 @@ import numpy as np
 
 from measure.waveform import MeasureError
 
-from .common import BenchError, values
+from .common import ROOT, BenchError, values
 
 IREF = 50e-6
 THRESHOLD = 0.075
-NOISE_STEP = 5e-12
+NOISE_BAND = (10.5e9, 13.5e9)
+NOISE_SPACING = 100e6
 TANKS = (("xana.tpa", "xana.tna"), ("xana.tpb", "xana.tnb"))
 ANALOG = "XANA vdd 0 iref vtune b0 b1 b2 en_a en_b en_rf vth strobe comp rfout bitchirp_analog"
 WHOLE = "XTOP vdd 0 iref vtune band0 band1 band2 en clk rst_n test vth rfout so so_valid done bitchirp"
+
+# Inner nets of a core below its instance. The extracted core is flat, and
+# signoff writes a net x3/vs of the schematic as x3_vs.
+CORE_NETS = {
+    False: {"tail": "tail", "vs": "x3.vs", "gp": "x3.gp", "gn": "x3.gn"},
+    True: {"tail": "tail", "vs": "x3_vs", "gp": "x3_gp", "gn": "x3_gn"},
+}
+for bit in range(3):
+    for side in "pn":
+        CORE_NETS[False][f"s{bit}{side}"] = f"x4.s{bit}{side}"
+        CORE_NETS[True][f"s{bit}{side}"] = f"x4_s{bit}{side}"
+
+
+def pair_leaf():
+    """The pair's schematic as subcircuit pair_leaf, for block runs at a core's operating point.
+
+    The extracted core is flat and its devices are renumbered, so device
+    figures such as gm, gds and flicker noise come from this copy of the
+    leaf, biased at the voltages that the macro's operating point gives.
+    """
+    netlist = ROOT / "build/xschem/vco_core.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing, run make")
+    text = netlist.read_text()
+    start = text.find(".subckt pair ")
+    end = text.find(".ends", start)
+    if start < 0 or end < 0:
+        raise BenchError(f"{netlist} holds no pair subcircuit")
+    return ".subckt pair_leaf " + text[start + len(".subckt pair ") : end] + ".ends\n"
+
+
+def core_net(setting, name):
+    """A core's inner net in the netlist that the run simulates."""
+    return CORE_NETS[setting.core_extracted][name]
+
 
 # the analog macro inside WHOLE, and its tanks
 WHOLE_ANALOG = "xtop.xana"
@@ -71,20 +107,35 @@ def pins(vdd, code, enable=True, test=False):
     return "\n".join(lines) + "\n"
 
 
-def noise_sources(sigma, tanks=TANKS, step=NOISE_STEP):
-    """Seeded noise currents across each tank. trrandom repeats for a given seed."""
-    return "".join(
-        f"INOISE{index} {positive} {negative} dc 0 trrandom(2 {step} 0 {sigma:.4g} 0)\n"
-        for index, (positive, negative) in enumerate(tanks)
-    )
+def noise_sources(setting, density, tanks=TANKS):
+    """Seeded noise currents across each tank, as tones with random phases.
+
+    Tones NOISE_SPACING apart over NOISE_BAND, each of amplitude
+    sqrt(2 S df), carry the current density S where the cores oscillate.
+    A sampled noise source would set a breakpoint at every sample and cut
+    the step each time, which tones do not.
+    """
+    if not density > 0:
+        raise BenchError(f"noise density must be positive, got {density}")
+    low, high = NOISE_BAND
+    frequencies = np.arange(low, high + NOISE_SPACING / 2, NOISE_SPACING)
+    amplitude = np.sqrt(2 * density**2 * NOISE_SPACING)
+    seed = int(setting.seed or 0)
+    lines = []
+    for index, (positive, negative) in enumerate(tanks):
+        phases = np.random.default_rng([seed, index]).uniform(0, 360, frequencies.size)
+        for tone, (frequency, phase) in enumerate(zip(frequencies, phases)):
+            lines.append(
+                f"INOISE{index}_{tone} {positive} {negative} dc 0 sin(0 {amplitude:.4g} {frequency:.6g} 0 0 {phase:.2f})"
+            )
+    return "\n".join(lines) + "\n"
 
 
-def noise_sigma(setting, code=3, vtune=0.55):
-    """Standard deviation of the start-up noise current, sized from .noise at the tank.
+def noise_density(setting, code=3, vtune=0.55):
+    """Current noise density across a tank in A/sqrt(Hz), from .noise at the tank.
 
     The tails are off, so the tank is passive and its noise is the loss's own.
-    The current density is the tank's noise voltage over its impedance, and a
-    current held for NOISE_STEP has the one-sided density 2 sigma^2 step.
+    The current density is the tank's noise voltage over its impedance.
     """
     body = sources(setting.vdd, vtune) + band_inputs(code, setting.vdd)
     body += logic_input("en_a", 0, setting.vdd) + logic_input("en_b", 0, setting.vdd)
@@ -101,14 +152,14 @@ let impedance = mean(abs(v(xana.tpa) - v(xana.tna)))
 echo RESULT impedance $&impedance
 .endc
 """
-    found = values(setting.run("noise_sigma", setting.deck("start-up noise", body)), ["density", "impedance"])
+    found = values(setting.run("noise_density", setting.deck("start-up noise", body)), ["density", "impedance"])
     if not (found["density"] > 0 and found["impedance"] > 0):
         raise BenchError(f"tank noise run gave {found}")
-    current = found["density"] / found["impedance"]
-    return current / np.sqrt(2 * NOISE_STEP)
+    return found["density"] / found["impedance"]
 
 
 def tran(stop, step=1e-12, start=0):
+    """A transient whose step never exceeds ``step``."""
     return f".tran {step} {stop} {start} {step}\n"
 
 

@@ -15,6 +15,10 @@ LOGIC_MODELS = ["spice/seq_if.spice"]
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
+# Trapezoidal integration keeps the tanks' frequency within about 10 MHz at
+# a 1 ps step, where second-order gear reads 50 to 70 MHz low.
+OPTIONS = ".options method=trap reltol=1e-3"
+
 # ngspice lines that void a run
 FATAL = re.compile(
     r"^(error|fatal)|\berror\b|timestep too small|singular matrix|no convergence|"
@@ -52,6 +56,9 @@ class Setting:
         self.folder.mkdir(parents=True, exist_ok=True)
         self._write_spiceinit()
 
+        # signoff heads each cell with its view
+        self.core_extracted = "* vco_core, extracted" in self.netlist.read_text()
+
     @property
     def cpu_seconds(self):
         """CPU time of every simulator run so far (this process's finished children)."""
@@ -82,8 +89,7 @@ class Setting:
                     raise BenchError(f"{compiled} is missing, run make")
                 link.symlink_to(compiled)
             includes += [f".include {ROOT / model}" for model in LOGIC_MODELS]
-        options = ".options method=gear reltol=1e-4 maxord=2"
-        return "\n".join([f"* {title}", *includes, options, body.strip(), ".end", ""])
+        return "\n".join([f"* {title}", *includes, OPTIONS, body.strip(), ".end", ""])
 
     def run(self, name, deck):
         """Run one deck in batch mode and return its log. Any ngspice error fails the bench."""

@@ -13,7 +13,7 @@ from .circuit import (
     band_inputs,
     checked,
     logic_input,
-    noise_sigma,
+    noise_density,
     noise_sources,
     pins,
     sources,
@@ -25,9 +25,8 @@ from .stress import largest_terminal_voltage, saved_nodes
 PREFIX = WHOLE_ANALOG
 TANKS = WHOLE_TANKS
 TAPS = [f"{PREFIX}.cta", f"{PREFIX}.ctb"]
-NODES = [*TAPS, *saved_nodes(PREFIX)]
 # vectors of main.txt, in the order they are written
-RECORD = ["tank", "rfout", "supply", *NODES]
+RECORD = ["tank", "rfout", "supply", *TAPS]
 STOP = 34e-9
 WINDOW = 3e-9
 
@@ -58,19 +57,21 @@ wrdata {name}.txt mag(v(xana.cta))
 
 
 def bench(setting):
-    sigma = noise_sigma(setting)
-    choice, _, _ = band.search(setting, sigma)
+    density = noise_density(setting)
+    choice, _, _ = band.search(setting)
     code = choice.code
 
     # whole circuit, normal mode
-    vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in NODES]
+    vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in TAPS]
+    inner = saved_nodes(setting, PREFIX)
     body = sources(setting.vdd, 0.55) + pins(setting.vdd, code) + WHOLE + "\n"
-    body += noise_sources(sigma, TANKS) + tran(STOP)
-    body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *NODES]) + " i(VDD)\n"
+    body += noise_sources(setting, density, TANKS) + tran(STOP)
+    body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *TAPS, *inner]) + " i(VDD)\n"
     body += f"""
 .control
 run
 wrdata main.txt {' '.join(vectors)}
+wrdata stress.txt {' '.join(f"v({node})" for node in inner)}
 .endc
 """
     setting.run("main", setting.deck("bitchirp main", body, logic=True))
@@ -86,7 +87,7 @@ wrdata main.txt {' '.join(vectors)}
     supply = -np.trapezoid(record["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
     tap_a = checked(harmonic_amplitude, time, record[TAPS[0]], fout, start, STOP, base_frequency=tank)
     tap_b = checked(harmonic_amplitude, time, record[TAPS[1]], fout, start, STOP, base_frequency=tank)
-    stress = largest_terminal_voltage(record, PREFIX)
+    stress = largest_terminal_voltage(setting, setting.waves("stress", inner), PREFIX)
 
     peaks = [common_mode(setting, c, v) for c in (0, 7) for v in (0.15, 0.95)]
     report(

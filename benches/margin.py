@@ -6,11 +6,13 @@ tail off. Near resonance Y = G + jB. With the tails on, G is the tank loss
 less the pair's negative conductance, so the margin is (G_off - G_on) / G_off,
 read where B_on crosses zero. A core alone is driven at its own tank, with its
 twin's tank coupled and passive. Both cores are driven in phase (the even mode).
+With every tail off the tanks are linear, so two runs with one tank driven
+each give the passive admittance of all three states.
 """
 
 import numpy as np
 
-from .circuit import ANALOG, TANKS, band_inputs, logic_input, sources
+from .circuit import ANALOG, TANKS, band_inputs, core_net, logic_input, pair_leaf, sources
 from .common import BenchError, main, report, values
 
 CODES = (0, 7)
@@ -20,12 +22,11 @@ STATES = {"a": (1, 0), "b": (0, 1), "both": (1, 1)}
 SWEEP = (10.5e9, 14.5e9, 11)
 
 
-def admittance_lines(name, tank):
+def admittance_lines(name, tank, sweep=SWEEP):
     """Control lines for one AC run and its written admittance at the driven tank."""
-    start, stop, points = SWEEP
+    start, stop, points = sweep
     positive, negative = tank
     return [
-        "op",
         f"ac lin {points} {start} {stop}",
         f"let y = 1 / (v({positive}) - v({negative}))",
         "let g = real(y)",
@@ -34,10 +35,42 @@ def admittance_lines(name, tank):
     ]
 
 
-def device_lines(label):
-    """gm and gds of core A's pair device at the operating point just solved."""
-    device = "@n.xana.xca.x1.xm1.nsg13_lv_nmos"
+def impedance_lines(name):
+    """Control lines for one AC run that writes both tanks' complex voltages."""
+    start, stop, points = SWEEP
+    tanks = [f"v({positive})-v({negative})" for positive, negative in TANKS]
     return [
+        f"ac lin {points} {start} {stop}",
+        f"wrdata {name}.txt " + " ".join(f"real({tank}) imag({tank})" for tank in tanks),
+    ]
+
+
+def passive_admittance(driven_a, driven_b):
+    """Passive admittance at the tank of each state, as (f, g, b), from the two
+    runs with one tank driven. The tails are off, so the tanks are linear and
+    both tanks driven in phase give the sum of the two runs."""
+    frequency = driven_a.time
+    if not np.array_equal(frequency, driven_b.time):
+        raise BenchError("the passive runs were swept at different frequencies")
+    tank_a = driven_a["ra"] + 1j * driven_a["ia"]
+    tank_b = driven_b["rb"] + 1j * driven_b["ib"]
+    both = tank_a + driven_b["ra"] + 1j * driven_b["ia"]
+    admittance = {"a": 1 / tank_a, "b": 1 / tank_b, "both": 1 / both}
+    return {state: (frequency, value.real, value.imag) for state, value in admittance.items()}
+
+
+def device_lines(setting, label):
+    """gm and gds of a pair device from a block run of the pair leaf, biased
+    at core A's tank and tail voltages of the present operating point."""
+    device = "@n.xleaf.xm1.nsg13_lv_nmos"
+    tail = f"xana.xca.{core_net(setting, 'tail')}"
+    return [
+        "op",
+        f"let drain_{label} = v(xana.tpa)",
+        f"let source_{label} = v({tail})",
+        f"alter vleafd dc = $&drain_{label}",
+        f"alter vleafs dc = $&source_{label}",
+        "op",
         f"let gm_{label} = {device}[gm]",
         f"let gds_{label} = {device}[gds]",
         f"echo RESULT gm_{label} $&gm_{label}",
@@ -51,8 +84,15 @@ def deck_body(setting):
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, vdd)
     body += ANALOG + "\n"
+
+    # Every run solves a new operating point, which plain Newton never
+    # finds here, so it goes straight to gmin stepping.
+    body += ".options noopiter\n"
+
     # drive currents flow into the positive tank node
     body += "IDRIVEA xana.tna xana.tpa dc 0 ac 0\nIDRIVEB xana.tnb xana.tpb dc 0 ac 0\n"
+    body += pair_leaf() + "XLEAF leaf_drain leaf_drain leaf_source 0 pair_leaf\n"
+    body += "VLEAFD leaf_drain 0 dc 0\nVLEAFS leaf_source 0 dc 0\n"
 
     lines = []
     runs = []
@@ -61,19 +101,26 @@ def deck_body(setting):
             lines.append(f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}")
         for vtune in TUNING:
             lines.append(f"alter vvt dc = {vtune}")
+            label = f"{code}_{round(vtune * 100)}"
+
+            # tails off, each tank driven alone
+            lines += ["alter ven_a dc = 0", "alter ven_b dc = 0"]
+            for driven, (drive_a, drive_b) in (("a", (1, 0)), ("b", (0, 1))):
+                lines.append(f"alter @idrivea[acmag] = {drive_a}")
+                lines.append(f"alter @idriveb[acmag] = {drive_b}")
+                lines += impedance_lines(f"z_{label}_{driven}")
+
+            # tails on, each state with its own tanks driven
             for state, (drive_a, drive_b) in STATES.items():
                 lines.append(f"alter @idrivea[acmag] = {drive_a}")
                 lines.append(f"alter @idriveb[acmag] = {drive_b}")
-                tank = TANKS[1] if state == "b" else TANKS[0]
-                for tails in ("off", "on"):
-                    enable_a, enable_b = STATES[state] if tails == "on" else (0, 0)
-                    lines.append(f"alter ven_a dc = {vdd * enable_a}")
-                    lines.append(f"alter ven_b dc = {vdd * enable_b}")
-                    name = f"y_{code}_{round(vtune * 100)}_{state}_{tails}"
-                    lines += admittance_lines(name, tank)
-                    runs.append((code, vtune, state, tails, name))
-                    if state == "a" and tails == "on" and vtune in (TUNING[0], TUNING[-1]):
-                        lines += device_lines(f"{code}_{round(vtune * 100)}")
+                lines.append(f"alter ven_a dc = {vdd * drive_a}")
+                lines.append(f"alter ven_b dc = {vdd * drive_b}")
+                name = f"y_{label}_{state}_on"
+                lines += admittance_lines(name, TANKS[1] if state == "b" else TANKS[0])
+                runs.append((code, vtune, state, name))
+                if state == "a" and vtune in (TUNING[0], TUNING[-1]):
+                    lines += device_lines(setting, label)
     body += ".control\n" + "\n".join(lines) + "\n.endc\n"
     return body, runs
 
@@ -91,6 +138,17 @@ def resonance(frequency, conductance, susceptance):
     )
 
 
+def margin_ratio(loaded, unloaded, where):
+    """(G_off - G_on) / G_off at the loaded tank's resonance, from (f, g, b) of the two runs."""
+    frequency, g_on, b_on = loaded
+    _, g_off, _ = unloaded
+    f0, conductance_on = resonance(frequency, g_on, b_on)
+    conductance_off = float(np.interp(f0, frequency, g_off))
+    if conductance_off <= 0:
+        raise BenchError(f"passive tank shows no loss at {where}")
+    return (conductance_off - conductance_on) / conductance_off
+
+
 def bench(setting):
     body, runs = deck_body(setting)
     log = setting.run("margin", setting.deck("start-up margin", body))
@@ -98,29 +156,33 @@ def bench(setting):
     devices = values(log, [f"{kind}_{label}" for kind in ("gm", "gds") for label in labels])
 
     loaded = {}
-    for code, vtune, state, tails, name in runs:
+    for code, vtune, state, name in runs:
         record = setting.waves(name, ["g", "b"])
-        loaded[(code, vtune, state, tails)] = (record.time, record["g"], record["b"])
+        loaded[(code, vtune, state)] = (record.time, record["g"], record["b"])
+    passive = {}
+    for code in CODES:
+        for vtune in TUNING:
+            label = f"{code}_{round(vtune * 100)}"
+            columns = ["ra", "ia", "rb", "ib"]
+            runs_off = [setting.waves(f"z_{label}_{driven}", columns) for driven in ("a", "b")]
+            for state, value in passive_admittance(*runs_off).items():
+                passive[(code, vtune, state)] = value
 
     worst = {state: np.inf for state in STATES}
     against_tuning = {}
     for code in CODES:
         for vtune in TUNING:
             for state in STATES:
-                frequency, g_on, b_on = loaded[(code, vtune, state, "on")]
-                _, g_off, _ = loaded[(code, vtune, state, "off")]
-                f0, conductance_on = resonance(frequency, g_on, b_on)
-                conductance_off = float(np.interp(f0, frequency, g_off))
-                if conductance_off <= 0:
-                    raise BenchError(f"passive tank shows no loss at code {code}, {vtune} V")
-                ratio = (conductance_off - conductance_on) / conductance_off
+                ratio = margin_ratio(
+                    loaded[(code, vtune, state)], passive[(code, vtune, state)], f"code {code}, {vtune} V"
+                )
                 worst[state] = min(worst[state], ratio)
                 key = f"ratio_{state}_{round(vtune * 100):03d}"
                 against_tuning[key] = min(against_tuning.get(key, np.inf), ratio)
 
     figures = {"ratio_a": worst["a"], "ratio_b": worst["b"], "ratio_both": worst["both"]}
     figures.update(against_tuning)
-    figures.update({f"{name}_ms": value * 1e3 for name, value in devices.items()})
+    figures.update({f"pair_leaf_{name}_ms": value * 1e3 for name, value in devices.items()})
     figures["cpu_s"] = setting.cpu_seconds
     report(**figures)
 

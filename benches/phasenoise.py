@@ -6,7 +6,18 @@ from measure.phasenoise import coupled_cores, leeson_dbc, noise_factor, refer_to
 from measure.spectrum import harmonic_amplitude, mean_frequency
 from measure.waveform import MeasureError, check_waveform
 
-from .circuit import ANALOG, band_inputs, checked, logic_input, noise_sigma, noise_sources, sources, tran
+from .circuit import (
+    ANALOG,
+    band_inputs,
+    checked,
+    core_net,
+    logic_input,
+    noise_density,
+    noise_sources,
+    pair_leaf,
+    sources,
+    tran,
+)
 from .common import BenchError, main, report
 from .startup import settled_amplitude
 
@@ -24,7 +35,7 @@ SPREAD = 0.2
 SWEEP = (0.7, 1.5, 801)
 FLICKER_SWEEP = (1e4, 1e8)
 FIT_ERROR = 0.1
-PAIR_DEVICE = "n.xana.xca.x1.xm1.nsg13_lv_nmos"
+LEAF_DEVICE = "n.xleaf.xm1.nsg13_lv_nmos"
 TANK = "v(xana.tpa)-v(xana.tna)"
 PROBES = """
 IPA xana.tpa xana.tna dc 0 ac 1
@@ -77,9 +88,9 @@ def stimulus(setting, tails):
     return body + ANALOG + "\n"
 
 
-def oscillation(setting, sigma):
+def oscillation(setting, density):
     """Fundamental frequency and its amplitude at core A's tank, both cores on and settled."""
-    body = stimulus(setting, 1) + noise_sources(sigma) + tran(SETTLE)
+    body = stimulus(setting, 1) + noise_sources(setting, density) + tran(SETTLE)
     body += f"""
 .save v(xana.tpa) v(xana.tna)
 .control
@@ -150,30 +161,43 @@ wrdata tank_sweep.txt mag({TANK})
 
 
 def pair_flicker(setting):
-    """Flicker corner of a pair device's drain current at the operating point, tails on.
+    """Flicker corner of a pair device's drain current, from a block run of the
+    pair leaf biased at core A's tank and tail voltages, tails on.
 
     We take the pair and not the tail because the pair's white noise is what
-    the noise factor counts across the tank. The coil shorts the tank at low
-    frequency, so the device's noise is read at the tail node, where its
-    transfer is flat up to well beyond the sweep.
+    the noise factor counts across the tank. The leaf's tail reaches its
+    source through 1 ohm, whose voltage reads the drain noise current flat
+    over the whole sweep.
     """
     low, high = FLICKER_SWEEP
-    body = stimulus(setting, 1) + PROBES
+    tail = f"xana.xca.{core_net(setting, 'tail')}"
+    body = stimulus(setting, 1) + PROBES + pair_leaf()
+    body += """
+XLEAF leaf_drain leaf_drain leaf_tail 0 pair_leaf
+RLEAF leaf_tail leaf_source 1
+VLEAFD leaf_drain 0 dc 0
+VLEAFS leaf_source 0 dc 0
+"""
     body += f"""
 .control
-noise v(xana.xca.tail) VNOISEIN dec 5 {low:.6g} {high:.6g} 1
+op
+let drain = v(xana.tpa)
+let source = v({tail})
+alter vleafd dc = $&drain
+alter vleafs dc = $&source
+noise v(leaf_tail, leaf_source) VNOISEIN dec 5 {low:.6g} {high:.6g} 1
 setplot noise1
-wrdata flicker.txt onoise_{PAIR_DEVICE}
+wrdata flicker.txt onoise_{LEAF_DEVICE}
 .endc
 """
-    setting.run("flicker", setting.deck("pair device noise", body))
+    setting.run("flicker", setting.deck("pair leaf noise", body))
     record = setting.waves("flicker", ["density"])
     return checked(flicker_corner, record.time, record["density"] ** 2)
 
 
 def bench(setting):
-    sigma = noise_sigma(setting, CODE, VTUNE)
-    frequency, amplitude = oscillation(setting, sigma)
+    density = noise_density(setting, CODE, VTUNE)
+    frequency, amplitude = oscillation(setting, density)
 
     # noise factor 10% below f0, where neither transfer is singular
     points = np.linspace(CHECK, EVALUATE, 3) * frequency
@@ -198,7 +222,7 @@ def bench(setting):
         tank_ohm=resistance,
         amplitude_v=amplitude,
         f0_ghz=frequency / 1e9,
-        flicker_corner_mhz=corner / 1e6,
+        pair_leaf_flicker_corner_mhz=corner / 1e6,
     )
 
 

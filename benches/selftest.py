@@ -11,8 +11,7 @@ import numpy as np
 
 from measure.startup import envelope
 
-from . import band
-from .circuit import WHOLE, WHOLE_ANALOG, WHOLE_TANKS, checked, noise_sigma, noise_sources, pins, sources, tran
+from .circuit import WHOLE, WHOLE_ANALOG, WHOLE_TANKS, checked, noise_density, noise_sources, pins, sources, tran
 from .common import BenchError, main, report
 
 PREFIX = WHOLE_ANALOG
@@ -20,14 +19,23 @@ TANKS = WHOLE_TANKS
 PERIOD = 5e-9
 STATE = 8 * PERIOD
 STROBE = 7 * PERIOD
-STOP = 162e-9
+STOP = 160e-9
 STATES = ("a", "b", "both")
 
+# The bits depend on the tank amplitude, which is smallest with the whole
+# bank on, so the test runs there and not in the code that the band search
+# would choose.
+CODE = 7
 
-def sequence_deck(setting, code, sigma, name, dead_b):
+# Only the envelope is read. The step is left to the error control, which
+# holds it near 1.5 ps while a core runs and lets it grow in between.
+STEP = 10e-12
+
+
+def sequence_deck(setting, code, density, name, dead_b):
     vdd = setting.vdd
     body = sources(vdd, 0.55) + pins(vdd, code, enable=dead_b, test=True)
-    body += WHOLE + "\n" + noise_sources(sigma, TANKS) + tran(STOP)
+    body += WHOLE + "\n" + noise_sources(setting, density, TANKS) + tran(STOP, STEP)
     if dead_b:
         body += f"RDEAD {PREFIX}.tailg_b 0 1\n"
     vectors = [
@@ -93,12 +101,11 @@ def read_sequence(record, vdd):
 
 
 def bench(setting):
-    sigma = noise_sigma(setting)
-    choice, _, _ = band.search(setting, sigma)
+    density = noise_density(setting, CODE)
     vdd = setting.vdd
 
     runs = {"healthy": False, "dead_b": True}
-    setting.run_together([sequence_deck(setting, choice.code, sigma, name, dead) for name, dead in runs.items()])
+    setting.run_together([sequence_deck(setting, CODE, density, name, dead) for name, dead in runs.items()])
     names = ["tank", "detector", "en_a", "strobe", "so", "so_valid", "done"]
     healthy_bits, healthy = read_sequence(setting.waves("healthy", names), vdd)
     dead_bits, dead = read_sequence(setting.waves("dead_b", names), vdd)
@@ -109,7 +116,7 @@ def bench(setting):
             expected = int(states[state][0] >= 0.5 * healthy[state][0])
             wrong += int(bit != expected)
 
-    figures = {"bits_wrong": wrong, "band_code": choice.code}
+    figures = {"bits_wrong": wrong, "band_code": CODE}
     for run, bits, states in (("healthy", healthy_bits, healthy), ("dead_b", dead_bits, dead)):
         for bit, state in zip(bits, STATES):
             figures[f"bit_{run}_{state}"] = bit

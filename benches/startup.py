@@ -6,18 +6,20 @@ from measure.spectrum import mean_frequency, mode_phase_error
 from measure.startup import envelope, final_amplitude, t80
 from measure.waveform import MeasureError, check_waveform, time_window
 
-from .circuit import ANALOG, band_inputs, checked, logic_input, noise_sigma, noise_sources, sources, tran
+from .circuit import ANALOG, band_inputs, checked, logic_input, noise_density, noise_sources, sources, tran
 from .common import BenchError, main, report
 
 # near mid band
 CODE = 3
 VTUNE = 0.55
 
-# The tail line recovers slowly from the charge it shares with a tail gate,
-# so the runs last 20 ns past the edge to give a settled core current.
-EDGE = 2e-9
-STOP = 22e-9
+# The runs last more than 22 ns past the enable, so a core that never starts
+# reads longer than the 20 ns row and cannot pass by the record's length.
+EDGE = 1e-9
+STOP = 24e-9
+STEP = 4e-12
 FINAL = 2e-9
+STARTED = 0.2
 AFTER = 5e-9
 AVERAGE_CYCLES = 4
 SETTLED = 0.03
@@ -65,11 +67,11 @@ def stimulus(setting, state):
     return body + ANALOG + "\n"
 
 
-def simulate(setting, state, sigma):
+def state_deck(setting, state, density):
     name = f"startup_{state}"
     tanks = [f"v({positive})-v({negative})" for positive, negative in TANKS.values()]
     nodes = [node for pair in TANKS.values() for node in pair] + ["en_a", "en_b"]
-    body = stimulus(setting, state) + noise_sources(sigma) + tran(STOP)
+    body = stimulus(setting, state) + noise_sources(setting, density) + tran(STOP, STEP)
     body += ".save " + " ".join(f"v({node})" for node in nodes) + " " + " ".join(FEEDS.values()) + "\n"
     body += f"""
 .control
@@ -77,8 +79,7 @@ run
 wrdata {name}.txt {' '.join(tanks)} v(en_a) v(en_b) {' '.join(FEEDS.values())}
 .endc
 """
-    setting.run(name, setting.deck(f"start-up, {state}", body))
-    return setting.waves(name, ["tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b"])
+    return name, setting.deck(f"start-up, {state}", body)
 
 
 def settled_amplitude(time, tank, frequency, window, tolerance):
@@ -96,20 +97,38 @@ def settled_amplitude(time, tank, frequency, window, tolerance):
     return final
 
 
-def measure_state(setting, state, sigma):
+def startup_time(time, tank, enable):
+    """t80 from the enable and the tank frequency, or the record's length after
+    the enable and None for a core that has not settled at STARTED or more by
+    the end. The second is a lower bound that fails the row."""
+    lower_bound = float(time[-1] - enable), None
+    try:
+        frequency = mean_frequency(time, tank, STOP - FINAL, STOP)
+        final = settled_amplitude(time, tank, frequency, FINAL, SETTLED)
+    except (MeasureError, BenchError):
+        return lower_bound
+    if final < STARTED:
+        return lower_bound
+    return checked(t80, time, tank, enable, FINAL, frequency=frequency), frequency
+
+
+def measure_state(setting, state):
     """Figures of one state. Start-up is timed from EN_A or EN_B at the tail-gate drivers.
 
     The core current is averaged over whole cycles, and for both cores on it
     is the sum of the two.
     """
-    record = simulate(setting, state, sigma)
+    record = setting.waves(f"startup_{state}", ["tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b"])
     time = record.time
     core = "b" if state == "b" else "a"
     tank = record[f"tank_{core}"]
     enable = checked(rising_edge, time, record[f"en_{core}"], setting.vdd / 2)
-    frequency = checked(mean_frequency, time, tank, STOP - FINAL, STOP)
-    settled_amplitude(time, tank, frequency, FINAL, SETTLED)
-    startup = checked(t80, time, tank, enable, FINAL, frequency=frequency)
+    startup, frequency = startup_time(time, tank, enable)
+    figures = {f"t80_{state}_ns": startup * 1e9, f"started_{state}": int(frequency is not None)}
+    if frequency is None:
+        if state == "both":
+            raise BenchError("neither core oscillates with both enabled")
+        return figures
 
     # core DC current after the edge against its final value
     cores = ("a", "b") if state == "both" else (core,)
@@ -124,7 +143,7 @@ def measure_state(setting, state, sigma):
         raise BenchError(f"core current of state {state} is {late:.4g} A at the end")
     if abs(late - before) > CURRENT_SETTLED * late:
         raise BenchError(f"core current of state {state} still moves, {before:.4g} A then {late:.4g} A")
-    figures = {f"t80_{state}_ns": startup * 1e9, f"tail_current_5ns_pct_{state}": 100 * early / late}
+    figures[f"tail_current_5ns_pct_{state}"] = 100 * early / late
 
     if state == "both":
         figures["mode_phase_deg"] = checked(
@@ -134,10 +153,12 @@ def measure_state(setting, state, sigma):
 
 
 def bench(setting):
-    sigma = noise_sigma(setting, CODE, VTUNE)
+    density = noise_density(setting, CODE, VTUNE)
+    setting.run_together([state_deck(setting, state, density) for state in STATES], workers=len(STATES))
     figures = {}
     for state in STATES:
-        figures.update(measure_state(setting, state, sigma))
+        figures.update(measure_state(setting, state))
+    figures["cpu_s"] = setting.cpu_seconds
     report(**figures)
 
 

@@ -8,19 +8,22 @@ import itertools
 
 import numpy as np
 
-# drain, gate and source of each MOS device of a core, below the core's instance
+from .circuit import core_net
+
+# drain, gate and source of each MOS device of a core: ports in capitals,
+# inner nets by their names in benches.circuit.CORE_NETS
 CORE_DEVICES = {
     "pair": ("TP", "TN", "tail"),
     "tail": ("tail", "TAILG", "0"),
-    "varactor_p": ("x3.vs", "x3.gp"),
-    "varactor_n": ("x3.vs", "x3.gn"),
-    "bank_0": ("x4.s0p", "B0", "x4.s0n"),
-    "bank_1": ("x4.s1p", "B1", "x4.s1n"),
-    "bank_2": ("x4.s2p", "B2", "x4.s2n"),
+    "varactor_p": ("vs", "gp"),
+    "varactor_n": ("vs", "gn"),
+    "bank_0": ("s0p", "B0", "s0n"),
+    "bank_1": ("s1p", "B1", "s1n"),
+    "bank_2": ("s2p", "B2", "s2n"),
 }
 
 
-def core_nodes(prefix, core):
+def core_nodes(setting, prefix, core):
     """Map the core's terminal names to simulator nodes for core 'a' or 'b'.
 
     ``prefix`` is the analog macro's instance path. The band bits are its
@@ -37,21 +40,25 @@ def core_nodes(prefix, core):
         "0": "0",
     }
     instance = f"{prefix}.xc{core}"
-    return {name: outer.get(name, f"{instance}.{name}") for device in CORE_DEVICES.values() for name in device}
+    return {
+        name: outer.get(name) or f"{instance}.{core_net(setting, name)}"
+        for device in CORE_DEVICES.values()
+        for name in device
+    }
 
 
-def saved_nodes(prefix):
+def saved_nodes(setting, prefix):
     nodes = set()
     for core in ("a", "b"):
-        nodes.update(node for node in core_nodes(prefix, core).values() if node != "0")
+        nodes.update(node for node in core_nodes(setting, prefix, core).values() if node != "0")
     return sorted(nodes)
 
 
-def largest_terminal_voltage(record, prefix):
+def largest_terminal_voltage(setting, record, prefix):
     """Largest |V(i) - V(j)| over every device's terminal pairs and the whole record."""
     worst = 0.0
     for core in ("a", "b"):
-        nodes = core_nodes(prefix, core)
+        nodes = core_nodes(setting, prefix, core)
         for terminals in CORE_DEVICES.values():
             for first, second in itertools.combinations(terminals, 2):
                 a = record[nodes[first]] if nodes[first] != "0" else 0.0

@@ -5,7 +5,6 @@ import numpy as np
 from measure.band import CODES
 
 from . import band
-from .circuit import noise_sigma
 from .common import main, report
 
 SWEEP = tuple(round(0.15 + 0.1 * step, 2) for step in range(9))
@@ -16,39 +15,30 @@ def point_name(vtune):
 
 
 def bench(setting):
-    sigma = noise_sigma(setting)
-    choice, middle, table = band.search(setting, sigma)
+    choice, middle, table = band.search(setting)
     code = choice.code
+    known = {(number, vtune): value for number, values in table.items() for vtune, value in zip(band.POINTS, values)}
+    known.update({(number, band.POINTS[1]): value for number, value in middle.items()})
 
-    def frequency(number, vtune):
-        if vtune == band.POINTS[1]:
-            return middle[number]
-        if number in table and vtune in band.POINTS:
-            return table[number][band.POINTS.index(vtune)]
-        return band.settled_frequency(setting, number, vtune, sigma, name=f"tuning_{number}_{point_name(vtune)}")
+    # sweep in the chosen code, and the neighbours' three points
+    neighbours = [number for number in (code - 1, code + 1) if number in CODES]
+    wanted = [(code, vtune) for vtune in SWEEP] + [(number, vtune) for number in neighbours for vtune in band.POINTS]
+    known.update(band.settled_frequencies(setting, [point for point in wanted if point not in known], prefix="tuning"))
 
-    # sweep in the chosen code
-    sweep = np.array([frequency(code, vtune) for vtune in SWEEP])
+    sweep = np.array([known[(code, vtune)] for vtune in SWEEP])
     slope = np.mean(np.diff(sweep) / np.diff(SWEEP))
-
-    # chosen code and its neighbours at the search points
-    points = {}
-    for neighbour in (code - 1, code, code + 1):
-        if neighbour not in CODES:
-            continue
-        for vtune in band.POINTS:
-            if neighbour == code:
-                value = sweep[SWEEP.index(vtune)]
-            else:
-                value = frequency(neighbour, vtune)
-            points[f"f_c{neighbour}_{point_name(vtune)}_ghz"] = value / 1e9
-
+    points = {
+        f"f_c{number}_{point_name(vtune)}_ghz": known[(number, vtune)] / 1e9
+        for number in sorted([code, *neighbours])
+        for vtune in band.POINTS
+    }
     report(
         f_bottom_ghz=sweep.min() / 1e9,
         f_top_ghz=sweep.max() / 1e9,
         band_code=code,
         kvco_ghz_per_v=slope / 1e9,
         **points,
+        cpu_s=setting.cpu_seconds,
     )
 
 

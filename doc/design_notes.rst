@@ -162,3 +162,110 @@ that it shares with a tail gate with a time constant of 7 to 10 ns, so the core
 current was still rising at the end, and the current 5 ns after enable read
 about 1.5 points high against it. The runs now last 22 ns, and the bench fails
 if the core current of the last two 2 ns windows differs by more than 0.5 %.
+
+The self-test passed the 30 minute time-out
+-------------------------------------------
+
+Each self-test run took about 20 minutes of CPU at tt, and on a loaded machine
+the two runs passed signoff's 30 minute limit. Three things held the step
+small. The sampled start-up noise (trrandom every 5 ps) set a breakpoint every
+5 ps, and ngspice cuts the step to a tenth after each one. The step was capped
+at 1 ps throughout. And any XSPICE bridge in the circuit holds the step near
+1.5 ps while a core oscillates: the analog macro alone runs at a median of
+4.5 ps with trapezoidal integration and reltol 1e-3, and 1.8 ps with one
+adc_bridge added that reads a constant. The last one we could not remove,
+because the sequencer must run in the whole circuit.
+
+The start-up noise is now a sum of seeded tones over 10.5 to 13.5 GHz with the
+same density as before, which sets no breakpoints. The self-test leaves the
+step to the error control, runs band code 7 (the smallest amplitude, so the
+hardest case for the detector) instead of repeating the band search, and runs
+its two sequences side by side. The bench went to 14.9 CPU minutes and 11.3
+minutes wall at tt on a machine loaded by other runs (`signoff sim
+signoff/bitchirp.toml selftest --corner tt`, schematic core).
+
+Gear read the tank 60 MHz low
+-----------------------------
+
+A 5 ns run of the analog macro at tt, code 3, gave 23.733 GHz with
+second-order gear at a 1 ps step. Trapezoidal integration at 0.5 ps and gear at
+0.25 ps agree on 23.803 GHz, and trapezoidal integration at 1 ps gives 23.792
+GHz. Every transient now uses trapezoidal integration with reltol 1e-3, which
+is also about a quarter faster. Runs that read only an envelope (start-up,
+self-test) take a larger step.
+
+Frequency still moving 4 ns after start
+---------------------------------------
+
+The varactors' source and drain node VS reached VTUNE through 10 kohm, and with
+the varactors' channel and junction capacitance that is a time constant near
+2.6 ns. The oscillation shifts the node's mean, so the frequency fell by
+another 26 MHz between 4 and 13 ns. With the resistor at 2 kohm the drift over
+the same span is 7 MHz, and the band search reads a settled frequency 2.5 to
+3.5 ns after its kick. The node still floats at 2f, because its own junction
+capacitance is far below 2 kohm there.
+
+Magic writes a transistor for every finger
+------------------------------------------
+
+The first extracted core held 192 MOS instances against the schematic's 16,
+and the tuning bench took 932 CPU seconds at tt instead of 211. The layout
+target now writes the core's netlist a second time with each device's parallel
+fingers merged into one instance of the same width, areas and perimeters
+(layout/merge_fingers.py), keeping every parasitic capacitor. signoff checks
+that this netlist matches the schematic and holds Magic's capacitance, and
+every bench simulates it. The tuning bench then took 262 CPU seconds.
+
+The extracted varactor tunes 30 % less
+--------------------------------------
+
+On the first extracted core the tuning range at tt fell from 1026 MHz to about
+690 MHz, even though the tank's total capacitance had dropped a little. A
+small-signal run of one core at 12 GHz showed why: the varactor's capacitance
+swing from VTUNE 0.15 to 0.95 V was 2.9 fF against 4.2 fF on the schematic.
+The extracted devices carry pre_layout=0, which in the kit's model shortens the
+gate's charge length and overlap, and Magic's wiring extraction does not add
+that capacitance back. The varactor halves went from 66 to 90 um and their
+coupling capacitors from 600 to 860 fF, which brought the range back near
+1 GHz.
+
+Margin bench spent its time in gmin stepping
+--------------------------------------------
+
+Every operating point of the margin deck needed gmin stepping (about 500
+iterations), and each AC run solved its operating point again after the
+explicit op before it. The explicit op is gone and the deck skips the plain
+Newton attempt (noopiter). The ratios agree to 1e-9, and a sample takes about a
+third of the iterations.
+
+Bank off-centre, and the tank re-centred on the extracted core
+--------------------------------------------------------------
+
+On the schematic the chosen codes were 0 at fast_hot, 2 at tt and 3 at both
+slow corners, so codes 4 to 7 were never used, and the drawn wiring lowers
+every frequency. The first extracted core (about 40 fF of wiring on each tank
+node) put tt near 22.1 GHz at code 0. Redrawing the core brought the wiring to
+about 25 fF a node, and the tank was then re-centred on the extracted netlist:
+varactor halves of 90 um (see above), bank capacitors and switches 25 % larger
+(10.9, 21.7 and 43.7 fF a side), so that one step is 200 to 340 MHz, and coil
+halves of 0.258 nH instead of 0.265 nH. The tank-node wire loads at the top
+now stand only for the wires from the cores to the transformer (5 fF).
+
+With `signoff run signoff/bitchirp.toml` (extracted core) the chosen codes are
+3 at tt and slow_cold, 4 at slow_hot and 2 at fast_hot, and every chosen code
+covers 23.9 to 24.35 GHz with at least 143 MHz to spare at either end. The
+crossings are in doc/crossed_corners.rst.
+
+Output power at slow_hot
+------------------------
+
+The larger varactors and their coupling capacitors add common-mode capacitance
+at the taps, and the common-mode peak fell to 21.6 to 22.1 GHz, which left
+-18.6 dBm at slow_hot (`signoff sim signoff/bitchirp.toml main --corner
+slow_hot`, extracted core). The feed inductance went from 0.122 to 0.090 nH,
+which puts the peak at 23.2 to 24.0 GHz, but the taps still carried only
+59 mV of 2f at slow_hot. The buffer's two common-source devices and its
+cascode went from 80 to 120 um (3.75 mA a side, 30 times the bias diode), and
+its drain capacitor from 20 to 19 um square to keep the load at 24.1 GHz.
+The output is now -15.4 dBm at slow_hot and -8.5 dBm at tt on the extracted
+core, and the supply 14.3 mW at tt.

@@ -4,8 +4,11 @@ Design review
 The architecture (bitchirp architecture) was reviewed before design work by
 reviewers who had no part in it and read only the specification, the
 architecture and the locked limits. The first ten findings below are theirs.
-The last two came from a second reading of the architecture and the
-specification, done by reading alone. Every fix is in the architecture or in the
+Rows 11 and 12 came from a second reading of the architecture and the
+specification, done by reading alone. Rows 13 to 18 came from runs of the
+first whole circuit at four corners and from a reading of the plan for the
+corners, the layout, the model and the flow by one reviewer who had no part in
+it. The two findings of that review that belong to the model come with it. Every fix is in the architecture or in the
 design, and no limit was eased. The last column names the run that shows each
 case. Where the part that covers it is not built yet, the row says which part
 will, and the item is on the pending list.
@@ -38,8 +41,10 @@ will, and the item is on the pending list.
      - The self-test runs twice, healthy and with core B's tail gate pulled to
        VSS by the bench, and the expected bits come from each state's tank
        amplitude.
-     - selftest at every corner (bits_wrong, bit_dead_b_*). A planted
-       slow-bleed detector is not built yet (pending).
+     - selftest at every corner (bits_wrong, bit_dead_b_*). A bleed device
+       four times too long does not fail it: the detector unit deck at tt
+       then falls in 18 ns, inside the 35 ns before the strobe, so that fault
+       is not planted (pending, with the reason).
    * - 3
      - A follower on the 50 ohm output moves 1 to 17 mV for one core alone,
        which a 5 mV offset sigma cannot resolve with one threshold.
@@ -47,9 +52,10 @@ will, and the item is on the pending list.
      - The detector takes tank node TPA, which swings for either core alone,
        with dummy detectors on the other three tank nodes. The comparator's
        pairs are sized for an offset sigma of at most VTH/6.
-     - selftest prints detector_*_mv (OUT - REF at each strobe). The 40-sample
-       run of detector and comparator at slow_hot is a later make target
-       (pending).
+     - selftest prints detector_*_mv (OUT - REF at each strobe).
+       ``make detector-mismatch`` runs detector and comparator over 40
+       samples at slow_hot in all six cases: every decision right, worst
+       margin 51.8 mV (doc/detector_mismatch.rst).
    * - 4
      - Choosing the band at 0.55 V alone did not centre the window, because the
        varactor's C-V centre moves about 0.4 V over corners.
@@ -88,14 +94,15 @@ will, and the item is on the pending list.
      - high
      - The pair is 50 um and the tails carry 2 mA. The coil is larger than
        planned, which raises the tank resistance.
-     - margin prints gm and gds of core A's pair device at codes 0 and 7 and
-       both VTUNE ends.
+     - margin prints gm and gds of a pair device at codes 0 and 7 and both
+       VTUNE ends, from a block run of the pair leaf at core A's operating
+       point.
    * - 9
      - The architecture's CPU ceilings added up to about 288 minutes, which 2 cores
        cannot finish.
      - high
-     - Benches are sized by count, the band search simulates 14 points, and
-       each bench records its simulators' CPU time.
+     - Benches are sized by count, the band search simulates 10 to 13
+       points, and each bench records its simulators' CPU time.
      - CI prints CPU minutes by bench after sign-off.
    * - 10
      - A planted varactor fault could not fail its row, because the buffer
@@ -110,9 +117,9 @@ will, and the item is on the pending list.
        output by about 650 MHz.
      - high
      - vco_core gets a drawn layout and a configuration of kind analog, and
-       the benches then run on its extracted netlist.
-     - Not built yet (pending). Until then sign-off reports those rows as met
-       on the schematic.
+       every bench of the macro runs on its extracted netlist.
+     - signoff/vco_core.toml (DRC, LVS, extraction, core_margin) and the
+       layout key of vco_core in signoff/bitchirp.toml.
    * - 12
      - A band search on the cores, transformer and traps alone, with an ideal
        VB_VAR, can pick a code that misses the band in the whole circuit.
@@ -120,3 +127,55 @@ will, and the item is on the pending list.
      - The band search and the tuning sweep simulate the whole analog macro,
        with the transistor-level bias block, the buffer and the detectors.
      - tuning and band search (benches/band.py) use bitchirp_analog.
+   * - 13
+     - The bank was off-centre. The chosen codes were 0 at fast_hot, 2 at tt
+       and 3 at both slow corners, and at ff with the passives at wcs code 0
+       reached only 24.60 GHz, so the drawn wiring would leave no code.
+     - high
+     - The tank is centred on the extracted core: larger varactors (the
+       extracted varactor tunes 30 % less, see the design notes), a bank
+       step 25 % larger and the coil re-trimmed.
+     - tuning prints the chosen code and its neighbours at every corner;
+       ``make crossed`` at the five crossings (doc/crossed_corners.rst).
+   * - 14
+     - Output power had 0.36 dB of margin at slow_hot, and the extracted tap
+       capacitance moves the common-mode peak lower.
+     - high
+     - The feed is retuned to the extracted common-mode network and the
+       buffer carries 3.75 mA a side.
+     - main at every corner on the extracted core (p_out_dbm,
+       cm_peak_low_ghz, cm_peak_high_ghz).
+   * - 15
+     - CI took 33 minutes on 8 cores and 177 to 255 CPU minutes, 100 to 150 of
+       them in the self-test, and ``make main`` 12.6 minutes.
+     - high
+     - Tones instead of sampled noise, trapezoidal integration, a band search
+       of 10 to 13 runs side by side, a self-test at one code with its two
+       runs side by side, merged fingers in the extracted core and a margin
+       deck without repeated operating points (design notes).
+     - ``.ci/run`` prints the CPU minutes of all its processes and of each
+       bench.
+   * - 16
+     - A bench's own CPU record misses the faults, which signoff runs in
+       copies of the project.
+     - high
+     - ``.ci/run`` reports the CPU time of every process it started, and the
+       faults aim at rows of the project's own on one corner.
+     - the last lines of the CI log.
+   * - 17
+     - The start-up runs stopped 19.94 ns after the enable, so a core that
+       never starts met the 20 ns row.
+     - high
+     - The runs last 22.9 ns past the enable, and a core that has not settled
+       at 0.2 V or more reports the record's length, which fails the row.
+     - the tail-enable fault fails startup_core_b_typical with 22.93 ns.
+   * - 18
+     - Benches read inner devices and nets by schematic names, which the
+       flat extracted netlist does not have.
+     - high
+     - Inner nets are mapped in one place (CORE_NETS in benches/circuit.py),
+       and gm, gds and the pair's flicker corner come from a block run of the
+       pair leaf at the macro's operating point.
+     - margin prints pair_leaf_gm_* and pair_leaf_gds_*, phasenoise prints
+       pair_leaf_flicker_corner_mhz, main prints core_vmax_v, all on the
+       extracted core.

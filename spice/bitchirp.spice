@@ -24,11 +24,14 @@ XDUM2 TPB DUM2_OUT DUM2_REF VB_DET VDD VSS peakdet
 XDUM3 TNB DUM3_OUT DUM3_REF VB_DET VDD VSS peakdet
 XCMP DOUT DREF VTH STROBE COMP VDD VSS comparator
 
-* wire loads, until the blocks are drawn
-CW1 TPA VSS 15f
-CW2 TNA VSS 15f
-CW3 TPB VSS 15f
-CW4 TNB VSS 15f
+* Tank wires between the drawn cores and the transformer. The cores' own
+* wiring comes with their extraction.
+CW1 TPA VSS 5f
+CW2 TNA VSS 5f
+CW3 TPB VSS 5f
+CW4 TNB VSS 5f
+
+* wire loads of the blocks not yet drawn
 CW5 CTA VSS 20f
 CW6 CTB VSS 20f
 CW7 RFOUT VSS 10f

@@ -2,7 +2,7 @@
 * Dots at TPA and TPB, so the even mode (TPA, TPB in phase) sees L(1 + k).
 
 .subckt xfmr TPA TNA CTA TPB TNB CTB
-+ lhalf=0.265n khalf=0.6 kcoil=0.5 q=15 fq=12e9 cwind=5f
++ lhalf=0.258n khalf=0.6 kcoil=0.5 q=15 fq=12e9 cwind=5f
 
 * Cross coupling between halves of the two coils. With all four pairs equal,
 * the coils couple by kcoil differentially and not at all in common mode.

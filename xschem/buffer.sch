@@ -22,18 +22,18 @@ T {mirror bias from VB_BUF, short so the gate settles in 2 ns} -370 -90 0 0 0.15
 C {sg13g2_pr/rppd.sym} -200 -80 0 0 {name=R2 w=0.5e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -110 0 0 {name=l_R2_p sig_type=std_logic lab=GB}
 C {lab_pin.sym} -200 -50 0 0 {name=l_R2_m sig_type=std_logic lab=BIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=M1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -60 0 0 {name=M1 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -90 0 1 {name=l_M1_d sig_type=std_logic lab=NC}
 C {lab_pin.sym} -40 -60 0 0 {name=l_M1_g sig_type=std_logic lab=GA}
 C {lab_pin.sym} 0 -30 0 1 {name=l_M1_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 -60 0 1 {name=l_M1_b sig_type=std_logic lab=VSS}
-T {2.5 mA, 20 times the bias diode} 40 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=M2 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.75 mA, 30 times the bias diode} 40 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=M2 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 1 {name=l_M2_d sig_type=std_logic lab=NC}
 C {lab_pin.sym} 180 -60 0 0 {name=l_M2_g sig_type=std_logic lab=GB}
 C {lab_pin.sym} 220 -30 0 1 {name=l_M2_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -60 0 1 {name=l_M2_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -220 0 0 {name=M3 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -220 0 0 {name=M3 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -250 0 1 {name=l_M3_d sig_type=std_logic lab=ND}
 C {lab_pin.sym} 80 -220 0 0 {name=l_M3_g sig_type=std_logic lab=NG}
 C {lab_pin.sym} 120 -190 0 1 {name=l_M3_s sig_type=std_logic lab=NC}
@@ -51,7 +51,7 @@ C {buffer_coil.sym} 560 -380 0 0 {name=L1 spiceprefix=X}
 C {lab_pin.sym} 560 -410 0 0 {name=l_L1_p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 560 -350 0 0 {name=l_L1_m sig_type=std_logic lab=ND}
 T {66 pH, Q 10: loaded Q near 5 into 50 ohm} 580 -390 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 560 -220 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -220 0 0 {name=C4 model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 -250 0 0 {name=l_C4_p sig_type=std_logic lab=ND}
 C {lab_pin.sym} 560 -190 0 0 {name=l_C4_m sig_type=std_logic lab=VSS}
 T {tunes the drain to 24.1 GHz} 590 -230 0 0 0.15 0.15 {}

@@ -8,7 +8,6 @@ T {VCO core} -300 -260 0 0 0.4 0.4 {}
 T {Two of these share the transformer. VDD reaches the
 tank only through the coil's centre tap, so the core's
 VDD pin carries no current.} -300 -220 0 0 0.2 0.2 {}
-T {Tail wire load, until the core is drawn} 300 -160 0 0 0.2 0.2 {}
 C {pair.sym} -100 -100 0 0 {name=x1}
 C {lab_pin.sym} -180 -90 0 0 {name=l_x1_0 sig_type=std_logic lab=TP}
 C {lab_pin.sym} -180 -70 0 0 {name=l_x1_1 sig_type=std_logic lab=TN}
@@ -31,9 +30,6 @@ C {lab_pin.sym} 120 130 0 0 {name=l_x4_2 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 120 150 0 0 {name=l_x4_3 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 120 170 0 0 {name=l_x4_4 sig_type=std_logic lab=B2}
 C {lab_pin.sym} 120 190 0 0 {name=l_x4_5 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 -100 0 0 {name=C1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 -130 0 0 {name=l1 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 400 -70 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {iopin.sym} 600 -100 0 0 {name=p1 lab=TP}
 C {iopin.sym} 600 -70 0 0 {name=p2 lab=TN}
 C {ipin.sym} 600 -40 0 0 {name=p3 lab=VTUNE}

@@ -1,0 +1,79 @@
+"""Start-up margin of one drawn core on the lumped transformer, biased by the bias block.
+
+Core A is the cell under test and its twin B sits on the other coil with its tail
+off. Both take their tail gate and varactor bias from the schematic bias block,
+fed from the 50 uA reference, so the operating point is the macro's. The margin
+is read as in the macro's margin bench, from the same AC runs and formula.
+"""
+
+from .circuit import band_inputs, logic_input, sources
+from .common import ROOT, BenchError, main, report
+from .margin import CODES, SWEEP, TUNING, admittance_lines, margin_ratio
+
+BIAS = ROOT / "build/xschem/bias.spice"
+TANK = ("tpa", "tna")
+# The drawn core's wiring lowers the tank by about 5%, so the macro's sweep is
+# extended downwards on its 0.4 GHz grid.
+SWEEP_DOWN = (9.3e9, SWEEP[1], 14)
+
+# bias block, both cores on the transformer, the macro's tank-node wire loads and the drive
+FIXTURE = """
+XBIAS iref en_a en_b en_rf tailg_a tailg_b vb_var vb_buf vb_det vdd 0 bias
+XCA tpa tna vtune vb_var b0 b1 b2 tailg_a vdd 0 vco_core
+XCB tpb tnb vtune vb_var b0 b1 b2 tailg_b vdd 0 vco_core
+XX tpa tna cta tpb tnb ctb xfmr
+XTA cta vdd trap
+XTB ctb vdd trap
+CW1 tpa 0 5f
+CW2 tna 0 5f
+CW3 tpb 0 5f
+CW4 tnb 0 5f
+IDRIVE tna tpa dc 0 ac 1
+"""
+
+
+def deck_body(vdd):
+    # the shared sources also bring the threshold and the 50 ohm load, which stay unused here
+    body = f".include {BIAS}\n" + sources(vdd, TUNING[0]) + band_inputs(0, vdd)
+    for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1)):
+        body += logic_input(node, level, vdd)
+    body += FIXTURE + ".options noopiter\n"
+
+    lines = []
+    runs = []
+    for code in CODES:
+        for bit in range(3):
+            lines.append(f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}")
+        for vtune in TUNING:
+            lines.append(f"alter vvt dc = {vtune}")
+            for tails in ("off", "on"):
+                lines.append(f"alter ven_a dc = {vdd if tails == 'on' else 0}")
+                name = f"y_{code}_{round(vtune * 100)}_{tails}"
+                lines += admittance_lines(name, TANK, SWEEP_DOWN)
+                runs.append((code, vtune, tails, name))
+    return body + ".control\n" + "\n".join(lines) + "\n.endc\n", runs
+
+
+def bench(setting):
+    if not BIAS.is_file():
+        raise BenchError(f"{BIAS} is missing, run make netlists")
+    body, runs = deck_body(setting.vdd)
+    setting.run("core_margin", setting.deck("core margin, one drawn core", body))
+    loaded = {}
+    for code, vtune, tails, name in runs:
+        record = setting.waves(name, ["g", "b"])
+        loaded[(code, vtune, tails)] = (record.time, record["g"], record["b"])
+
+    worst = {}
+    for code in CODES:
+        for vtune in TUNING:
+            ratio = margin_ratio(loaded[(code, vtune, "on")], loaded[(code, vtune, "off")], f"code {code}, {vtune} V")
+            worst[code] = min(worst.get(code, ratio), ratio)
+    figures = {"ratio": min(worst.values())}
+    figures.update({f"ratio_code{code}": value for code, value in worst.items()})
+    figures["cpu_s"] = setting.cpu_seconds
+    report(**figures)
+
+
+if __name__ == "__main__":
+    main(bench)
