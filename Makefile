@@ -8,7 +8,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 
 .PHONY: all install netlists rtl test signoff check main seq-bench units pending clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 

@@ -8,7 +8,7 @@ is read as in the macro's margin bench, from the same AC runs and formula.
 
 from .circuit import band_inputs, logic_input, sources
 from .common import ROOT, BenchError, main, report
-from .margin import CODES, SWEEP, TUNING, admittance_lines, margin_ratio
+from .margin import CODES, SWEEP, TUNING, admittance, admittance_lines, margin_ratio
 
 BIAS = ROOT / "build/xschem/bias.spice"
 TANK = ("tpa", "tna")
@@ -59,10 +59,7 @@ def bench(setting):
         raise BenchError(f"{BIAS} is missing, run make netlists")
     body, runs = deck_body(setting.vdd)
     setting.run("core_margin", setting.deck("core margin, one drawn core", body))
-    loaded = {}
-    for code, vtune, tails, name in runs:
-        record = setting.waves(name, ["g", "b"])
-        loaded[(code, vtune, tails)] = (record.time, record["g"], record["b"])
+    loaded = {(code, vtune, tails): admittance(setting, name) for code, vtune, tails, name in runs}
 
     worst = {}
     for code in CODES:

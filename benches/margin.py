@@ -138,6 +138,12 @@ def resonance(frequency, conductance, susceptance):
     )
 
 
+def admittance(setting, name):
+    """(f, g, b) of an AC run written by admittance_lines."""
+    record = setting.waves(name, ["g", "b"])
+    return record.time, record["g"], record["b"]
+
+
 def margin_ratio(loaded, unloaded, where):
     """(G_off - G_on) / G_off at the loaded tank's resonance, from (f, g, b) of the two runs."""
     frequency, g_on, b_on = loaded
@@ -155,10 +161,7 @@ def bench(setting):
     labels = [f"{code}_{round(vtune * 100)}" for code in CODES for vtune in (TUNING[0], TUNING[-1])]
     devices = values(log, [f"{kind}_{label}" for kind in ("gm", "gds") for label in labels])
 
-    loaded = {}
-    for code, vtune, state, name in runs:
-        record = setting.waves(name, ["g", "b"])
-        loaded[(code, vtune, state)] = (record.time, record["g"], record["b"])
+    loaded = {(code, vtune, state): admittance(setting, name) for code, vtune, state, name in runs}
     passive = {}
     for code in CODES:
         for vtune in TUNING:

@@ -34,7 +34,7 @@ def main():
     axes.set_ylabel("power into 50 ohm (dBm)")
     axes.set_ylim(-100, 0)
     axes.grid(True, linewidth=0.3)
-    axes.set_title("RFOUT, whole circuit, schematic, tt, VTUNE 0.55 V", fontsize=9)
+    axes.set_title("RFOUT, whole circuit, extracted vco_core, tt, VTUNE 0.55 V", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     print(f"spectrum written to {output}")

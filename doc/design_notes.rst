@@ -160,7 +160,9 @@ Tail current read high after 12 ns
 The first start-up runs lasted 12 ns. The tail line recovers from the charge
 that it shares with a tail gate with a time constant of 7 to 10 ns, so the core
 current was still rising at the end, and the current 5 ns after enable read
-about 1.5 points high against it. The runs now last 22 ns, and the bench fails
+about 1.5 points high against it. The runs now last 23 ns past the edge
+(22.9 ns past the enable at the tail drivers), so that a core that never
+starts also fails its row, and the bench fails
 if the core current of the last two 2 ns windows differs by more than 0.5 %.
 
 The self-test passed the 30 minute time-out

@@ -42,9 +42,9 @@ will, and the item is on the pending list.
        VSS by the bench, and the expected bits come from each state's tank
        amplitude.
      - selftest at every corner (bits_wrong, bit_dead_b_*). A bleed device
-       four times too long does not fail it: the detector unit deck at tt
-       then falls in 18 ns, inside the 35 ns before the strobe, so that fault
-       is not planted (pending, with the reason).
+       four times too long does not fail it: the detector unit deck then
+       falls in 16 to 21 ns at the four corners, inside the 35 ns before the
+       strobe, so that fault is not planted (pending, with the reason).
    * - 3
      - A follower on the 50 ohm output moves 1 to 17 mV for one core alone,
        which a 5 mV offset sigma cannot resolve with one threshold.

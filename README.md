@@ -16,7 +16,7 @@ hide behind its twin.
             |                        |
          trap A                   trap B        feed resonant near 24.1 GHz, Q 10
             | CTA                    | CTB
-  TPA -[ coil A ]- TNA     TPB -[ coil B ]- TNB     0.85 nH each, k 0.5, Q 15
+  TPA -[ coil A ]- TNA     TPB -[ coil B ]- TNB     0.83 nH each, k 0.5, Q 15
     |                |       |                |
     +--- vco_core A -+       +--- vco_core B -+     pair, tail, varactors, 3-bit bank
              |                        |
@@ -29,30 +29,36 @@ hide behind its twin.
 
 ## Results
 
-All figures are from the schematic netlists (no cell is drawn yet), simulated
-by `signoff run signoff/bitchirp.toml` as `make check` runs it. "Worst" is the
-worst value over the corners named, and over the 40 fixed-seed mismatch samples
-where the row has them. No figure here comes from an extracted layout or from
-the model.
+The two cores are drawn (layout/vco_core.py) and every bench of the macro
+simulates vco_core's extracted netlist, capacitance only, with the fingers of
+each device merged (layout/merge_fingers.py). The transformer, traps and
+buffer coil are lumped models, and the buffer, bias, detector and comparator
+are still schematics. The figures below come from `signoff run
+signoff/bitchirp.toml` and `signoff run signoff/vco_core.toml`, as `make check`
+runs them. "Worst" is the worst value over the corners named, and over the 40
+fixed-seed mismatch samples where the row has them. signoff's own table calls
+these rows "met on the schematic", because in a configuration of kind models
+it says so while any block is a schematic.
 
 | Row | Figure | Limit | Worst | Corners | Source | Made by |
 |---|---|---|---|---|---|---|
-| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.000 GHz | tt | schematic | `signoff run`, bench main |
-| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.273 GHz (24.000 to 24.273) | all four | schematic | `signoff run`, bench main |
-| output_power | main.p_out_dbm | at least -18 dBm | -17.64 dBm (slow_hot), -10.99 at tt | all four | schematic | `signoff run`, bench main |
-| fundamental_rejection | main.h1_rej_db | at least 30 dB | 56.8 dB (slow_hot) | all four | schematic | `signoff run`, bench main |
-| supply_power | main.p_supply_mw | at most 30 mW | 11.4 mW | tt | schematic | `signoff run`, bench main |
-| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.682 GHz (slow_hot) | all four | schematic | `signoff run`, bench tuning |
-| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.488 GHz (tt) | all four | schematic | `signoff run`, bench tuning |
-| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.13 ns (slow_hot) | all four | schematic | `signoff run`, bench startup |
-| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.13 ns (slow_hot) | all four | schematic | `signoff run`, bench startup |
-| startup_both | startup.t80_both_ns | at most 20 ns | 1.66 ns (slow_cold) | all four | schematic | `signoff run`, bench startup |
-| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0014 deg | all four | schematic | `signoff run`, bench startup |
-| margin_core_a | margin.ratio_a | at least 2 | 2.56 (slow_hot, sample 37) | slow_cold, slow_hot, 40 samples | schematic | `signoff run`, bench margin |
-| margin_core_b | margin.ratio_b | at least 2 | 2.57 (slow_hot, sample 2) | slow_cold, slow_hot, 40 samples | schematic | `signoff run`, bench margin |
-| margin_both | margin.ratio_both | at least 2 | 4.90 (slow_hot, sample 37) | slow_cold, slow_hot, 40 samples | schematic | `signoff run`, bench margin |
-| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -95.2 dBc/Hz (slow_hot), an estimate from .noise and Leeson's equation | all four | schematic | `signoff run`, bench phasenoise |
-| selftest_bits | selftest.bits_wrong | 0 | 0 | all four | schematic | `signoff run`, bench selftest |
+| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.034 GHz | tt | extracted core | `signoff run`, bench main |
+| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.034 to 24.177 GHz | all four | extracted core | `signoff run`, bench main |
+| output_power | main.p_out_dbm | at least -18 dBm | -15.42 dBm (slow_hot), -8.50 at tt | all four | extracted core | `signoff run`, bench main |
+| fundamental_rejection | main.h1_rej_db | at least 30 dB | 63.7 dB (slow_hot) | all four | extracted core | `signoff run`, bench main |
+| supply_power | main.p_supply_mw | at most 30 mW | 14.3 mW | tt | extracted core | `signoff run`, bench main |
+| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.691 GHz (fast_hot) | all four | extracted core | `signoff run`, bench tuning |
+| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.493 GHz (slow_hot) | all four | extracted core | `signoff run`, bench tuning |
+| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.25 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.24 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| startup_both | startup.t80_both_ns | at most 20 ns | 1.73 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0022 deg (slow_hot) | all four | extracted core | `signoff run`, bench startup |
+| margin_core_a | margin.ratio_a | at least 2 | 2.40 (slow_hot, sample 33) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_core_b | margin.ratio_b | at least 2 | 2.40 (slow_hot, sample 13) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_both | margin.ratio_both | at least 2 | 4.66 (slow_hot, sample 33) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| core_margin | core_margin.ratio | at least 2 | 2.47 (slow_hot), 3.19 at slow_cold | slow_cold, slow_hot | extracted core | `signoff run signoff/vco_core.toml` |
+| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -95.5 dBc/Hz (slow_hot), an estimate from .noise and Leeson's equation | all four | extracted core | `signoff run`, bench phasenoise |
+| selftest_bits | selftest.bits_wrong | 0 | 0 | all four | extracted core | `signoff run`, bench selftest |
 | sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | not built | slow_cold, slow_hot | model | not built |
@@ -61,20 +67,26 @@ the model.
 | phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | not built | all four | model | not built |
 | sequencer_setup, _hold, _routing | seq_flow | slack at least 0, no violation | not built | once | routed logic | not built |
 
-Rows that are not built, and the figures that miss a target of the
-architecture, are listed with their reasons in `signoff/pending`. The phase-noise
-estimate includes the pair's flicker corner (11 to 13 MHz) in Leeson's
-equation. Without it the estimate at tt is about 11 dB lower. The output spectrum
-of the main bench at tt (schematic) is in `doc/main_spectrum.png`, and `make main`
-draws it again into `build/`.
+The drawn core has no DRC error in the kit's deck, matches its schematic in
+LVS, and covers 5385 um2. The chosen band codes are 3 at tt and slow_cold, 4
+at slow_hot and 2 at fast_hot, each covering the band with at least 143 MHz to
+spare at either end. Rows that are not built, and the figures that miss a
+target of the architecture, are listed with their reasons in
+`signoff/pending`. The phase-noise estimate includes the pair's flicker corner
+in Leeson's equation, taken from a block run of the pair leaf at the core's
+operating point. The output spectrum of the main bench at tt is in
+`doc/main_spectrum.png`, the layout in `doc/vco_core_layout.png`, the detector
+and comparator over mismatch in `doc/detector_mismatch.rst` and the crossed
+corners in `doc/crossed_corners.rst`.
 
 ## Set-up
 
 The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its
-XSPICE code models and d_cosim, xschem, Icarus Verilog, Verilator and Python 3
-with pip. Sign-off is the `signoff` command, which the project needs and does
-not contain: it runs the benches at every corner and judges each figure
-against the locked limits. Only a last line of SIGNOFF PASS is signed off.
+XSPICE code models and d_cosim, xschem, KLayout, Magic, Netgen, Icarus
+Verilog, Verilator and Python 3 with pip, and `make crossed` also needs GNU
+time. Sign-off is the `signoff` command, which the project needs and does not
+contain: it runs the benches at every corner and judges each figure against
+the locked limits. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the main job, the whole circuit in normal mode at the typical corner. It
@@ -84,11 +96,20 @@ prints the main bench's figures and writes the output spectrum to
     make main
 
 Run the tests, which CI runs through `.ci/run`. This installs the Python
-packages, builds the netlists and the sequencer, runs pytest, runs
-`signoff run` on each configuration in `signoff/`, and prints the pending list
-and each bench's simulator CPU time:
+packages, builds the netlists, the sequencer and the drawn core with its
+extraction, runs pytest, runs `signoff run` on each configuration in
+`signoff/`, and prints the pending list and each bench's simulator CPU time.
+`.ci/run` then prints the CPU minutes of every process that it started, the
+faults included:
 
     make check
+
+Longer runs are make targets outside CI, and their results are recorded in
+doc/: the peak detector and comparator over 40 mismatch samples at slow_hot,
+and each block's shortest bench at the five crossed corners:
+
+    make detector-mismatch
+    make crossed
 
 ## Layout of the repository
 
@@ -96,10 +117,12 @@ and each bench's simulator CPU time:
 |---|---|
 | xschem/ | leaf cells and their symbols: vco_core (with pair, tail, varactor, bank), buffer, bias, peakdet, comparator |
 | spice/ | transformer, traps, buffer coil, the sequencer's ngspice wrapper and the top cells bitchirp_analog and bitchirp |
+| layout/ | the drawn core's KLayout script, its picture, and the finger merge of its extracted netlist |
 | rtl/ | selftest_seq.sv |
-| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, seq_bench) and the band search |
+| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, seq_bench, core_margin, and the detector and crossed-corner targets) and the band search |
 | measure/ | waveform measurements used by the benches |
 | tb/seq/ | the sequencer's Verilator bench and Icarus reset test |
-| signoff/ | the configuration, the locked limits' copy and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the configurations of the macro and the drawn core, the locked limits' copies and the pending list |
+| targets/ | configurations of the make targets outside CI |
+| doc/ | design review table, design notes and the targets' records |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
