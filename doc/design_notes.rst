@@ -255,8 +255,10 @@ now stand only for the wires from the cores to the transformer (5 fF).
 
 With `signoff run signoff/bitchirp.toml` (extracted core) the chosen codes are
 3 at tt and slow_cold, 4 at slow_hot and 2 at fast_hot, and every chosen code
-covers 23.9 to 24.35 GHz with at least 143 MHz to spare at either end. The
-crossings are in doc/crossed_corners.rst.
+covers 23.9 to 24.35 GHz with at least 143 MHz to spare at either end. At the
+five crossings of `make crossed` the chosen codes run from 1 (ff with the
+passives at wcs) to 6 (ss with the passives at bcs, 105 C), and each covers
+the band (doc/crossed_corners.rst).
 
 Output power at slow_hot
 ------------------------
