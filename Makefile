@@ -88,7 +88,7 @@ TIMED = /usr/bin/time -f '%e %U %S'
 
 .PHONY: crossed
 
-crossed: all layout
+crossed: all
 	rm -rf build/crossed
 	@mkdir -p build/crossed
 	git describe --always --dirty > build/crossed/commit.txt
@@ -118,8 +118,6 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
 
 layout: build/gds/vco_core.gds build/extracted/vco_core_merged.spice
-
-signoff: layout
 
 build/gds/vco_core.gds: layout/vco_core.py
 	@mkdir -p build/gds

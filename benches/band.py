@@ -50,10 +50,6 @@ def settled_frequencies(setting, points, prefix="band"):
     return found
 
 
-def settled_frequency(setting, code, vtune, prefix="band"):
-    return settled_frequencies(setting, [(code, vtune)], prefix)[(code, vtune)]
-
-
 def predicted_middles(probed):
     """Frequencies at 0.55 V of every code from two probed codes.
 

@@ -44,6 +44,19 @@ def pair_leaf():
     return ".subckt pair_leaf " + text[start + len(".subckt pair ") : end] + ".ends\n"
 
 
+def pair_leaf_bias(setting, label=""):
+    """Control lines that solve the operating point and bias the pair leaf's
+    sources VLEAFD and VLEAFS at core A's tank and tail voltages."""
+    tail = f"xana.xca.{core_net(setting, 'tail')}"
+    return [
+        "op",
+        f"let drain{label} = v(xana.tpa)",
+        f"let source{label} = v({tail})",
+        f"alter vleafd dc = $&drain{label}",
+        f"alter vleafs dc = $&source{label}",
+    ]
+
+
 def core_net(setting, name):
     """A core's inner net in the netlist that the run simulates."""
     return CORE_NETS[setting.core_extracted][name]

@@ -12,8 +12,9 @@ from .margin import CODES, SWEEP, TUNING, admittance, admittance_lines, margin_r
 
 BIAS = ROOT / "build/xschem/bias.spice"
 TANK = ("tpa", "tna")
-# The drawn core's wiring lowers the tank by about 5%, so the macro's sweep is
-# extended downwards on its 0.4 GHz grid.
+# The macro's sweep, extended downwards on its 0.4 GHz grid. The first drawn
+# core resonated below 10.5 GHz at code 7, and the wider sweep keeps room for
+# such a shift (the present core crosses resonance at 11.3 to 13.3 GHz).
 SWEEP_DOWN = (9.3e9, SWEEP[1], 14)
 
 # bias block, both cores on the transformer, the macro's tank-node wire loads and the drive

@@ -12,7 +12,7 @@ each give the passive admittance of all three states.
 
 import numpy as np
 
-from .circuit import ANALOG, TANKS, band_inputs, core_net, logic_input, pair_leaf, sources
+from .circuit import ANALOG, TANKS, band_inputs, logic_input, pair_leaf, pair_leaf_bias, sources
 from .common import BenchError, main, report, values
 
 CODES = (0, 7)
@@ -63,13 +63,8 @@ def device_lines(setting, label):
     """gm and gds of a pair device from a block run of the pair leaf, biased
     at core A's tank and tail voltages of the present operating point."""
     device = "@n.xleaf.xm1.nsg13_lv_nmos"
-    tail = f"xana.xca.{core_net(setting, 'tail')}"
     return [
-        "op",
-        f"let drain_{label} = v(xana.tpa)",
-        f"let source_{label} = v({tail})",
-        f"alter vleafd dc = $&drain_{label}",
-        f"alter vleafs dc = $&source_{label}",
+        *pair_leaf_bias(setting, f"_{label}"),
         "op",
         f"let gm_{label} = {device}[gm]",
         f"let gds_{label} = {device}[gds]",
@@ -163,10 +158,10 @@ def bench(setting):
 
     loaded = {(code, vtune, state): admittance(setting, name) for code, vtune, state, name in runs}
     passive = {}
+    columns = ["ra", "ia", "rb", "ib"]
     for code in CODES:
         for vtune in TUNING:
             label = f"{code}_{round(vtune * 100)}"
-            columns = ["ra", "ia", "rb", "ib"]
             runs_off = [setting.waves(f"z_{label}_{driven}", columns) for driven in ("a", "b")]
             for state, value in passive_admittance(*runs_off).items():
                 passive[(code, vtune, state)] = value

@@ -10,11 +10,11 @@ from .circuit import (
     ANALOG,
     band_inputs,
     checked,
-    core_net,
     logic_input,
     noise_density,
     noise_sources,
     pair_leaf,
+    pair_leaf_bias,
     sources,
     tran,
 )
@@ -170,7 +170,6 @@ def pair_flicker(setting):
     over the whole sweep.
     """
     low, high = FLICKER_SWEEP
-    tail = f"xana.xca.{core_net(setting, 'tail')}"
     body = stimulus(setting, 1) + PROBES + pair_leaf()
     body += """
 XLEAF leaf_drain leaf_drain leaf_tail 0 pair_leaf
@@ -178,13 +177,10 @@ RLEAF leaf_tail leaf_source 1
 VLEAFD leaf_drain 0 dc 0
 VLEAFS leaf_source 0 dc 0
 """
+    bias = "\n".join(pair_leaf_bias(setting))
     body += f"""
 .control
-op
-let drain = v(xana.tpa)
-let source = v({tail})
-alter vleafd dc = $&drain
-alter vleafs dc = $&source
+{bias}
 noise v(leaf_tail, leaf_source) VNOISEIN dec 5 {low:.6g} {high:.6g} 1
 setplot noise1
 wrdata flicker.txt onoise_{LEAF_DEVICE}
