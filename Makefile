@@ -6,7 +6,7 @@ CELLS = vco_core buffer bias peakdet comparator
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all install netlists rtl test signoff check main seq-bench units pending clean
+.PHONY: all install netlists rtl test signoff check main spectrum-png seq-bench units pending clean
 
 all: netlists rtl layout
 
@@ -50,6 +50,10 @@ signoff: all
 main: all
 	signoff sim signoff/bitchirp.toml main --corner tt
 	$(PYTHON) -m benches.plot_spectrum build/signoff/bitchirp.sim.main/spec/main/tt build/main_spectrum.png
+
+# the datasheet's copy of the spectrum
+spectrum-png: main
+	cp build/main_spectrum.png doc/main_spectrum.png
 
 seq-bench: rtl
 	$(PYTHON) -m benches.seq_bench

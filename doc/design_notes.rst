@@ -273,3 +273,16 @@ cascode went from 80 to 120 um (3.75 mA a side, 30 times the bias diode), and
 its drain capacitor from 20 to 19 um square to keep the load at 24.1 GHz.
 The output is now -15.4 dBm at slow_hot and -8.5 dBm at tt on the extracted
 core, and the supply 14.3 mW at tt.
+
+Larger coupling capacitors shorted a varactor gate to VSS
+---------------------------------------------------------
+
+With the coupling capacitors at 24 um, still centred on the pair, their
+Metal5 bottom plates (the varactor gates) reached the tail capacitor's VSS
+bottom plate, and LVS found one gate and its rhigh feed on VSS. The layout
+script now places the coupling capacitors first and puts the tail capacitor
+above the higher of the ring and their top edge, with the clearance they had
+at the old size. Once LVS passed, DRC found a 3 nm notch at the ring corners,
+because the PCell sizes were written to four significant digits. They are now
+written to 1 nm.
+

@@ -75,7 +75,7 @@ target of the architecture, are listed with their reasons in
 `signoff/pending`. The phase-noise estimate includes the pair's flicker corner
 in Leeson's equation, taken from a block run of the pair leaf at the core's
 operating point. The output spectrum of the main bench at tt is in
-`doc/main_spectrum.png`, the layout in `doc/vco_core_layout.png`, the detector
+`doc/main_spectrum.png` (`make spectrum-png`), the layout in `doc/vco_core_layout.png` (`make layout-png`), the detector
 and comparator over mismatch in `doc/detector_mismatch.rst` and the crossed
 corners in `doc/crossed_corners.rst`.
 
