@@ -8,7 +8,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 
 .PHONY: all install netlists rtl test signoff check main spectrum-png seq-bench units pending clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 netlists: $(NETLISTS)
 
@@ -138,3 +138,22 @@ build/extracted/vco_core_merged.spice: build/gds/vco_core.gds build/xschem/vco_c
 layout-png: build/gds/vco_core.gds
 	$(KLAYOUT) -r layout/vco_core_png.py
 	@test -s doc/vco_core_layout.png
+
+# ---------------------------------------------------------------------------
+# The leakage model against longer transients of its widest samples at both
+# slow corners. Not part of check. A missed row still lets the comparison run.
+
+LEAKAGE_COMMAND = signoff sim signoff/bitchirp.toml leakage --corner slow_cold,slow_hot -j 4 --out build/leakage_check
+
+.PHONY: leakage-check
+
+leakage-check: all
+	-$(LEAKAGE_COMMAND) > build/leakage_check.log 2>&1
+	$(PYTHON) -m benches.leakage_check build/leakage_check doc/leakage_check.rst --command '$(LEAKAGE_COMMAND)'
+
+# ---------------------------------------------------------------------------
+# The model and its chirp, the sequencer's flow and the datasheet's figures
+
+include model/model.mk
+include flow/flow.mk
+include doc/datasheet.mk

@@ -1,7 +1,7 @@
 """Band search: settled frequencies of each code at three tuning voltages, and the choice."""
 
 from measure.band import BAND_CENTRE, CODES, choose_band
-from measure.spectrum import mean_frequency
+from measure.spectrum import harmonic_amplitude, mean_frequency
 
 from .circuit import ANALOG, TANKS, band_inputs, checked, logic_input, sources, tran
 from .common import BenchError
@@ -38,16 +38,26 @@ wrdata {name}.txt v(xana.tpa)-v(xana.tna)
     return name, setting.deck(f"band {code} at {vtune} V", body)
 
 
+def record_name(prefix, code, vtune):
+    return f"{prefix}_{code}_{round(vtune * 100):03d}"
+
+
 def settled_frequencies(setting, points, prefix="band"):
     """Output frequency (twice the tank's) of the analog macro, both cores on, in Hz,
     for each (code, vtune) in ``points``. The runs go side by side."""
-    decks = [band_deck(setting, code, vtune, f"{prefix}_{code}_{round(vtune * 100):03d}") for code, vtune in points]
+    decks = [band_deck(setting, code, vtune, record_name(prefix, code, vtune)) for code, vtune in points]
     setting.run_together(decks, workers=WORKERS)
-    found = {}
-    for (code, vtune), (name, _) in zip(points, decks):
-        record = setting.waves(name, ["tank"])
-        found[(code, vtune)] = 2 * checked(mean_frequency, record.time, record["tank"], SETTLE - WINDOW, SETTLE)
-    return found
+    return {point: settled_tank(setting, *point, prefix=prefix)[0] for point in points}
+
+
+def settled_tank(setting, code, vtune, prefix="band"):
+    """Output frequency in Hz and the tank's differential amplitude in volts
+    (fundamental, peak) of a run that settled_frequencies has made."""
+    record = setting.waves(record_name(prefix, code, vtune), ["tank"])
+    start = SETTLE - WINDOW
+    frequency = checked(mean_frequency, record.time, record["tank"], start, SETTLE)
+    amplitude = checked(harmonic_amplitude, record.time, record["tank"], frequency, start, SETTLE)
+    return 2 * frequency, amplitude
 
 
 def predicted_middles(probed):

@@ -21,6 +21,7 @@ STATE = 8 * PERIOD
 STROBE = 7 * PERIOD
 STOP = 160e-9
 STATES = ("a", "b", "both")
+RECORD = ("tank", "detector", "en_a", "en_b", "strobe", "so", "so_valid", "done")
 
 # The bits depend on the tank amplitude, which is smallest with the whole
 # bank on, so the test runs there and not in the code that the band search
@@ -42,12 +43,14 @@ def sequence_deck(setting, code, density, name, dead_b):
         f"v({TANKS[0][0]})-v({TANKS[0][1]})",
         f"v({PREFIX}.dout)-v({PREFIX}.dref)",
         "v(xtop.en_a)",
+        "v(xtop.en_b)",
         "v(xtop.strobe)",
         "v(so)",
         "v(so_valid)",
         "v(done)",
     ]
-    saved = [*TANKS[0], f"{PREFIX}.dout", f"{PREFIX}.dref", "xtop.en_a", "xtop.strobe", "so", "so_valid", "done"]
+    saved = [*TANKS[0], f"{PREFIX}.dout", f"{PREFIX}.dref", "xtop.en_a", "xtop.en_b", "xtop.strobe"]
+    saved += ["so", "so_valid", "done"]
     body += ".save " + " ".join(f"v({node})" for node in saved) + "\n"
     body += f"""
 .control
@@ -106,9 +109,8 @@ def bench(setting):
 
     runs = {"healthy": False, "dead_b": True}
     setting.run_together([sequence_deck(setting, CODE, density, name, dead) for name, dead in runs.items()])
-    names = ["tank", "detector", "en_a", "strobe", "so", "so_valid", "done"]
-    healthy_bits, healthy = read_sequence(setting.waves("healthy", names), vdd)
-    dead_bits, dead = read_sequence(setting.waves("dead_b", names), vdd)
+    healthy_bits, healthy = read_sequence(setting.waves("healthy", RECORD), vdd)
+    dead_bits, dead = read_sequence(setting.waves("dead_b", RECORD), vdd)
 
     wrong = 0
     for bits, states in ((healthy_bits, healthy), (dead_bits, dead)):

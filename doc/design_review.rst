@@ -8,7 +8,8 @@ Rows 11 and 12 came from a second reading of the architecture and the
 specification, done by reading alone. Rows 13 to 18 came from runs of the
 first whole circuit at four corners and from a reading of the plan for the
 corners, the layout, the model and the flow by one reviewer who had no part in
-it. The two findings of that review that belong to the model come with it. Every fix is in the architecture or in the
+it. Rows 19 and 20 are the two findings of that review that belong to the
+model, and came with it. Every fix is in the architecture or in the
 design, and no limit was eased. The last column names the run that shows each
 case. Where the part that covers it is not built yet, the row says which part
 will, and the item is on the pending list.
@@ -179,3 +180,27 @@ will, and the item is on the pending list.
      - margin prints pair_leaf_gm_* and pair_leaf_gds_*, phasenoise prints
        pair_leaf_flicker_corner_mhz, main prints core_vmax_v, all on the
        extracted core.
+   * - 19
+     - A model fitted on half the points of the whole-circuit sweep that it
+       is compared with follows a smooth fault, such as a bank bit on VTUNE,
+       and misses the held points by only 0.12 to 0.35 %. A fault patched
+       into the core's schematic alone also breaks LVS first.
+     - high
+     - The model's capacitance comes from block runs of one extracted core
+       whose pins the bench drives (C against VTUNE, C of each code), the
+       coil's even-mode inductance from its own AC run, and only one fixed
+       capacitance and the tank amplitude from the whole circuit at 0.55 V.
+       The fault wires core A's B0 to VTUNE on its instance line in the top
+       level, which the block runs do not see.
+     - the faults check: tests/faults/bank_bit_on_vtune.patch fails
+       model_frequency_typical (FAULT_FIGURE at tt).
+   * - 20
+     - The model's phase-noise estimate left out the pair's flicker corner,
+       worth about 11 dB at 1 MHz, so it printed about -106 dBc/Hz against
+       the transistors' -95 and would have met the -96 stretch row.
+     - medium
+     - The model's Leeson term is multiplied by (1 + fc / fm), with fc from
+       the model bench's own block noise run of the pair leaf at the block
+       core's operating point, as the phasenoise bench does.
+     - model prints pn_1mhz_dbc and pair_leaf_flicker_corner_mhz; the
+       datasheet sets it beside phasenoise's estimate at each corner.
