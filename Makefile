@@ -136,7 +136,8 @@ build/extracted/vco_core_merged.spice: build/gds/vco_core.gds build/xschem/vco_c
 	$(PYTHON) -m layout.merge_fingers build/extracted/vco_core.spice $@
 
 layout-png: build/gds/vco_core.gds
-	$(KLAYOUT) -r layout/vco_core_png.py
+	GDS=$< PNG=doc/vco_core_layout.png WIDTH=900 HEIGHT=640 \
+	  SOURCE='layout/gds_png.py in KLayout (make layout-png), from layout/vco_core.py' $(KLAYOUT) -r layout/gds_png.py
 	@test -s doc/vco_core_layout.png
 
 # ---------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -125,6 +126,26 @@ def values(log, names):
     if missing:
         raise BenchError("deck printed no " + ", ".join(missing))
     return found
+
+
+def tool(name):
+    """Path of a program on PATH; a missing one fails the bench."""
+    path = shutil.which(name)
+    if not path:
+        raise BenchError(f"{name} is not installed")
+    return path
+
+
+def run_tool(command, folder, log_name):
+    """Run a program in ``folder`` and keep its output in ``log_name``; returns
+    stdout and stderr together. A non-zero exit fails the bench."""
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log = folder / log_name
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+        raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}")
+    return result.stdout + result.stderr
 
 
 def tail(text, lines=5):

@@ -2,37 +2,14 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .common import record_cpu
+from .common import BenchError, record_cpu, run_tool, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "selftest_seq.sv"
 BENCH = ROOT / "tb" / "seq"
-
-
-class BenchError(Exception):
-    pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise BenchError(f"{name} is not installed")
-    return path
-
-
-def run(command, folder, log_name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    log = folder / log_name
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}")
-    return result.stdout
 
 
 def figure(text, name, log):
@@ -46,18 +23,18 @@ def figure(text, name, log):
 def verilator_bench(folder):
     folder.mkdir(parents=True, exist_ok=True)
     sources = [RTL, BENCH / "core_model.sv", BENCH / "seq_tb.sv"]
-    run([tool("verilator"), "--binary", "--timing", "-j", "2", "--top-module", "seq_tb",
+    run_tool([tool("verilator"), "--binary", "--timing", "-j", "2", "--top-module", "seq_tb",
          "-Mdir", str(folder / "obj"), "-o", "seq_tb", *map(str, sources)], folder, "build.log")
-    text = run([str(folder / "obj" / "seq_tb")], folder, "run.log")
+    text = run_tool([str(folder / "obj" / "seq_tb")], folder, "run.log")
     sys.stderr.write("".join(line + "\n" for line in text.splitlines() if line.startswith("FAIL")))
     return figure(text, "failures", folder / "run.log")
 
 
 def icarus_reset_test(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    run([tool("iverilog"), "-g2012", "-s", "reset_tb", "-o", str(folder / "reset_tb.vvp"),
+    run_tool([tool("iverilog"), "-g2012", "-s", "reset_tb", "-o", str(folder / "reset_tb.vvp"),
          str(RTL), str(BENCH / "reset_tb.sv")], folder, "build.log")
-    text = run([tool("vvp"), "-n", str(folder / "reset_tb.vvp")], folder, "run.log")
+    text = run_tool([tool("vvp"), "-n", str(folder / "reset_tb.vvp")], folder, "run.log")
     return figure(text, "unknown_outputs", folder / "run.log")
 
 

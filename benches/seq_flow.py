@@ -3,12 +3,10 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .common import record_cpu
+from .common import BenchError, record_cpu, run_tool, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -56,27 +54,6 @@ foreach {{name box}} [list core [$block getCoreArea] die [$block getDieArea]] {{
 drt::check_drc -output_file {{{drc}}}
 check_antennas -report_file {{{antenna}}}
 """
-
-
-class BenchError(Exception):
-    pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise BenchError(f"{name} is not installed")
-    return path
-
-
-def run(command, folder, log_name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    log = folder / log_name
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}")
-    return result.stdout + result.stderr
 
 
 def read(path):
@@ -173,7 +150,7 @@ def box_area(text, name):
 # Flow and analysis
 
 def run_flow(work):
-    run([str(FLOW / "run.sh"), str(work)], work, "flow.log")
+    run_tool([str(FLOW / "run.sh"), str(work)], work, "flow.log")
     results = work / RESULTS
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not (results / name).is_file():
@@ -191,7 +168,7 @@ def time_corner(results, corner, folder):
     script = folder / f"{corner}.tcl"
     script.write_text(TIMING.format(liberty=liberty, odb=results / "6_final.odb", sdc=SDC,
                                     spef=results / "6_final.spef"))
-    text = run([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name],
+    text = run_tool([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name],
                folder, f"{corner}.log")
     problems = setup_problems(text)
     if problems:
@@ -206,7 +183,7 @@ def check_layout(results, folder):
         path.unlink(missing_ok=True)
     script = folder / "layout.tcl"
     script.write_text(LAYOUT.format(odb=results / "6_final.odb", drc=drc, antenna=antenna))
-    text = run([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name],
+    text = run_tool([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name],
                folder, "layout.log")
     usage = cell_usage(text)
     fill_count, fill_area = usage.get("Fill cell", (0, 0.0))

@@ -14,5 +14,7 @@ $(SEQ_FLOW_GDS): rtl/selftest_seq.sv flow/run.sh flow/config.mk flow/constraint.
 	flow/run.sh build/seq_flow
 
 flow-png: $(SEQ_FLOW_GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/routed_png.py
+	GDS=$< PNG=doc/seq_flow_routed.png WIDTH=640 HEIGHT=640 \
+	  SOURCE='layout/gds_png.py in KLayout (make flow-png), from the final GDS of flow/run.sh' \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gds_png.py
 	@test -s doc/seq_flow_routed.png

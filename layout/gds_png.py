@@ -1,4 +1,7 @@
-"""Picture of the routed selftest_seq for the datasheet, in the kit's layer colours."""
+"""Picture of a GDS for the datasheet, in the kit's layer colours.
+
+    GDS=FILE PNG=FILE WIDTH=N HEIGHT=N SOURCE=TEXT klayout -zz -r layout/gds_png.py
+"""
 
 import os
 import struct
@@ -6,10 +9,12 @@ import zlib
 
 import pya
 
-GDS = os.environ.get("GDS", "build/seq_flow/results/ihp-sg13g2/selftest_seq/base/6_final.gds")
-PNG = os.environ.get("PNG", "doc/seq_flow_routed.png")
+GDS = os.environ["GDS"]
+PNG = os.environ["PNG"]
+WIDTH = int(os.environ["WIDTH"])
+HEIGHT = int(os.environ["HEIGHT"])
+SOURCE = os.environ["SOURCE"]
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SOURCE = "flow/routed_png.py in KLayout, from the final GDS of flow/run.sh"
 
 
 def add_text(path, key, text):
@@ -30,5 +35,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 640, 640)
+view.save_image(PNG, WIDTH, HEIGHT)
 add_text(PNG, "Software", SOURCE)

@@ -1,0 +1,488 @@
+bitchirp datasheet
+==================
+
+bitchirp is a 24 GHz voltage-controlled oscillator macro for FMCW radar on
+IHP SG13G2. Two cross-coupled NMOS cores oscillate near 12 GHz on the two
+windings of one transformer, locked in phase by its coupling, and the second
+harmonic is taken at the windings' centre taps, so the macro needs no
+frequency doubler. A cascode buffer sums the two taps and drives a 50 ohm
+next stage at 23.9 to 24.35 GHz. A three-bit band code sets a switched
+capacitor bank in each core and VTUNE tunes continuously within the band. A
+self-test sequencer runs core A alone, core B alone and both cores, and reads
+a peak detector through a latched comparator, so a dead core cannot hide
+behind its twin.
+
+.. code-block:: text
+
+             VDD                      VDD
+              |                        |
+           trap A                   trap B        feed resonant near 24.1 GHz
+              | CTA                    | CTB
+    TPA -[ coil A ]- TNA     TPB -[ coil B ]- TNB     k = 0.5
+      |                |       |                |
+      +--- vco_core A -+       +--- vco_core B -+     pair, tail, varactors, bank
+    bias: IREF -> always-on reference -> TAILG_A, TAILG_B (EN_A, EN_B),
+          VB_VAR, VB_BUF (EN_RF), VB_DET
+    CTA + CTB -> buffer -> RFOUT (AC coupled) -> 50 ohm
+    TPA -> peak detector -> comparator (VTH, STROBE) -> selftest_seq -> SO
+
+What is drawn
+-------------
+
+The two cores are one drawn cell, vco_core (5385 um2, common-centroid pair,
+varactor halves and bank mirrored about the tank axis), and every figure
+marked "extracted" below simulates its extracted netlist with capacitance
+only. The transformer, the two centre-tap traps and the buffer's load coil
+are lumped SPICE models (Q 15, Q 10 and Q 10), because the kit has no
+inductor. The buffer, bias, detector and comparator are schematics with
+estimated wire loads. The sequencer has been through the stock OpenROAD
+flow for the kit (137 cells, 104 um square), but the macro's own top level is
+not drawn. A chip team that places the macro must draw the transformer,
+traps, coil and top-level wiring and re-extract, and the figures will move
+with that layout.
+
+.. image:: vco_core_layout.png
+   :width: 45%
+
+.. image:: seq_flow_routed.png
+   :width: 40%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, every block
+   * - IREF
+     - analog in
+     - 50 uA reference current into the pin from a source to VDD (the pin is
+       an NMOS diode). The always-on reference mirrors it, and every bias
+       branch of the macro is a mirror of it.
+   * - VTUNE
+     - analog in
+     - tuning voltage, 0.15 to 0.95 V. It drives the varactors' sources and
+       drains, which are capacitive.
+   * - BAND[2:0]
+     - CMOS in
+     - band code, 0 (least bank capacitance, highest frequency) to 7
+   * - EN
+     - CMOS in
+     - enables both cores and the buffer in normal operation
+   * - CLK
+     - CMOS in
+     - 200 MHz sequencer clock
+   * - RST_N
+     - CMOS in
+     - asynchronous reset of the sequencer, active low, released through a
+       synchroniser
+   * - TEST
+     - CMOS in
+     - a rising edge starts the self-test sequence
+   * - VTH
+     - analog in
+     - comparator threshold, VDD/2 plus the decision threshold of OUT - REF
+       (75 mV in every bench)
+   * - RFOUT
+     - RF out
+     - 24 GHz output, AC coupled through 1.0 pF, for a 50 ohm next stage
+   * - SO, SO_VALID
+     - CMOS out
+     - the three pass bits after a self-test, core A first, with SO_VALID
+       high for those three clock cycles
+   * - DONE
+     - CMOS out
+     - high after a self-test until TEST is lowered
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Reference current IREF
+     -
+     - 50
+     -
+     - uA
+   * - VTUNE
+     - 0.15
+     -
+     - 0.95
+     - V
+   * - CLK
+     -
+     - 200
+     -
+     - MHz
+   * - RFOUT load
+     -
+     - 50
+     -
+     - ohm
+
+The sign-off corners are tt (1.2 V, 27 C), slow_cold (ss with the passives at
+wcs, 1.08 V, -40 C), slow_hot (the same at 105 C) and fast_hot (ff with the
+passives at bcs, 1.32 V, 105 C). Five crossings of these ranges are covered
+outside CI by `make crossed` (doc/crossed_corners.rst).
+
+Choosing the band
+-----------------
+
+The band code is the only trim. It must be chosen on each die from settled
+frequencies, because the bank's centre moves by about 3 % over process,
+supply and temperature. The benches use one product function for this: with
+VTUNE at 0.15, 0.55 and 0.95 V, among the codes whose output is at most
+23.9 GHz at 0.15 V and at least 24.35 GHz at 0.95 V, the code nearest
+24.125 GHz at 0.55 V is chosen. The chosen codes are listed in the table
+below.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from `signoff run signoff/bitchirp.toml` as `make
+check` runs it (the bench is named in the last column), on the whole circuit
+with the extracted cores unless the source says otherwise. Min and max are
+over the four corners, and over the 40 fixed-seed mismatch samples where
+the row has them. Typ is tt. A dash means the bench does not run there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 14 17
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Bench
+   * - Band code chosen (tt, slow_cold, slow_hot, fast_hot)
+     - 2
+     - 3
+     - 4
+     -
+     - extracted
+     - tuning (3, 3, 4, 2)
+   * - Output frequency, VTUNE 0.55 V, chosen code
+     - 24.034
+     - 24.034
+     - 24.177
+     - GHz
+     - extracted
+     - main
+   * - Output frequency, VTUNE 0.15 V
+     - 23.511
+     - 23.578
+     - 23.691
+     - GHz
+     - extracted
+     - tuning
+   * - Output frequency, VTUNE 0.95 V
+     - 24.493
+     - 24.518
+     - 24.661
+     - GHz
+     - extracted
+     - tuning
+   * - K_VCO, mean over 0.15 to 0.95 V
+     - 1.175
+     - 1.175
+     - 1.227
+     - GHz/V
+     - extracted
+     - tuning
+   * - Output power into 50 ohm (2f)
+     - -15.4
+     - -8.5
+     - -8.3
+     - dBm
+     - extracted
+     - main
+   * - Second harmonic over fundamental at the load
+     - 63.7
+     - 67.2
+     - 67.2
+     - dB
+     - extracted
+     - main
+   * - The same, worst of 40 mismatch samples (slow corners)
+     - 46.8
+     - \-
+     - 77.9
+     - dB
+     - model fed by extracted cores
+     - leakage
+   * - Supply power, both cores on
+     - 10.5
+     - 14.3
+     - 18.2
+     - mW
+     - extracted
+     - main
+   * - Start-up to 80 %, core A alone
+     - 1.81
+     - 2.02
+     - 2.25
+     - ns
+     - extracted
+     - startup
+   * - Start-up to 80 %, core B alone
+     - 1.81
+     - 1.99
+     - 2.24
+     - ns
+     - extracted
+     - startup
+   * - Start-up to 80 %, both cores
+     - 1.12
+     - 1.30
+     - 1.73
+     - ns
+     - extracted
+     - startup
+   * - Phase error of core B from the even mode
+     -
+     - 0.001
+     - 0.002
+     - deg
+     - extracted
+     - startup
+   * - Start-up margin, core A alone (slow corners, 40 samples)
+     - 2.40
+     - \-
+     -
+     -
+     - extracted
+     - margin
+   * - Start-up margin, core B alone (slow corners, 40 samples)
+     - 2.40
+     - \-
+     -
+     -
+     - extracted
+     - margin
+   * - Start-up margin, both cores (slow corners, 40 samples)
+     - 4.66
+     - \-
+     -
+     -
+     - extracted
+     - margin
+   * - Phase noise at 1 MHz from the carrier, estimate
+     - -97.4
+     - -96.8
+     - -95.5
+     - dBc/Hz
+     - extracted, .noise and Leeson
+     - phasenoise
+   * - Phase noise at 1 MHz, the model's estimate
+     - -96.9
+     - -96.2
+     - -95.0
+     - dBc/Hz
+     - model from block runs
+     - model
+   * - Self-test bits wrong (healthy and dead core B)
+     -
+     - 0
+     - 0
+     -
+     - extracted
+     - selftest
+   * - Largest voltage across any core device
+     - 1.38
+     - 1.58
+     - 1.58
+     - V
+     - extracted
+     - main
+   * - Sequencer setup slack, slow corner, 5 % derate
+     - 2.67
+     -
+     -
+     - ns
+     - routed sequencer
+     - seq_flow
+   * - Sequencer hold slack, fast corner, 5 % derate
+     - 0.125
+     -
+     -
+     - ns
+     - routed sequencer
+     - seq_flow
+   * - Routing and antenna violations of the sequencer
+     -
+     - 0
+     -
+     -
+     - routed sequencer
+     - seq_flow
+
+Every row of the specification is met at every corner where it applies. The
+start-up margin is the small-signal negative conductance over the tank loss,
+at the worst band code and VTUNE, and the specification asks for at least 2.
+At slow_cold the margins are 3.07 (core alone) and 5.91 (both). The
+sequencer's own bench and its reset test report no failure and no unknown
+output.
+
+Self-test
+---------
+
+A rising TEST runs three states of eight 200 MHz cycles each: core A alone,
+core B alone, then both. EN_RF is held high for the whole test whatever EN
+is. STROBE rises 35 ns into each state, the comparator decides whether the
+detector's OUT exceeds its replica REF by the threshold, and the result is
+captured at the state's end. The three bits then leave on SO, core A's
+first, and DONE rises. A healthy die shifts out 1 1 1. The bench also runs a
+die whose core B is dead (its tail gate pulled to VSS by the bench), which
+shifts out 1 0 0: in the third state the pulled-down gate loads the shared
+tail line once EN_B connects it, so core A does not start either. Either
+way the die is flagged.
+
+.. image:: selftest.png
+   :width: 95%
+
+Stability and start-up
+----------------------
+
+The macro holds no feedback amplifier and no self-biased block. Every bias
+branch is a mirror of IREF, and the reference branch stays on whenever VDD is
+up, so no loop-stability run or bias start-up run applies. The oscillator's
+own start-up, from seeded tank noise sized from .noise, is the start-up
+bench's: each state reaches 80 % of its final amplitude within the times in
+the table.
+
+.. image:: startup.png
+   :width: 80%
+
+Output and phase noise
+----------------------
+
+.. image:: main_spectrum.png
+   :width: 80%
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so phase noise is an estimate from .noise and Leeson's equation,
+with the pair's flicker corner from a noise run of the pair leaf. The flicker
+corner (10 to 12 MHz) lies above the 1 MHz offset and sets most of the
+figure there.
+
+.. image:: phase_noise.png
+   :width: 80%
+
+Tuning and the model
+--------------------
+
+A Verilog-A model of the VCO (model/bitchirp.va, built with OpenVAF by
+`make`) gives the output frequency and its integrated phase from VTUNE and the
+band code, with no carrier, so a chirp of many microseconds runs in well
+under a second. Its tank equation is filled at each corner from block runs of
+one extracted core, the transformer and the pair leaf, with one fixed
+capacitance and the tank amplitude taken from the whole circuit at 0.55 V.
+The model bench writes the parameters to model_parameters.txt in its run
+folder. It also gives the output's fundamental from the cores' imbalances,
+which the leakage bench uses over 40 mismatch samples.
+
+.. image:: tuning.png
+   :width: 90%
+
+The model is compared at each corner with a whole-circuit sweep of the
+chosen code at nine points from 0.15 to 0.95 V, which it was not fitted to
+(0.55 V sets only the fixed capacitance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest frequency error (%)
+     - at VTUNE (V)
+     - K_VCO spread over the band (%)
+     - Phase noise, model (dBc/Hz)
+     - Phase noise, transistors (dBc/Hz)
+   * - tt
+     - 0.089
+     - 0.95
+     - 4.8
+     - -96.2
+     - -96.8
+   * - slow_cold
+     - 0.140
+     - 0.95
+     - 3.2
+     - -96.9
+     - -97.4
+   * - slow_hot
+     - 0.155
+     - 0.95
+     - 15.7
+     - -95.0
+     - -95.5
+   * - fast_hot
+     - 0.098
+     - 0.15
+     - 3.7
+     - -95.2
+     - -95.9
+
+The specification asks for at most 0.3 %. The K_VCO spread (at most 30 %) and
+the model's phase noise (-96 dBc/Hz) are stretch rows that gate nothing, and
+the phase-noise stretch row is missed at slow_hot and fast_hot. The model's
+noise factor comes from a block noise run of one core across a noiseless
+probe and reads 6.5 to 8.4 against the transistor bench's 5.8 to 6.9, while
+its tank Q and amplitude agree within 6 % and 2 %, so the two estimates agree
+within 0.7 dB.
+
+Through the model fitted at tt, a sawtooth of VTUNE from 0.15 to 0.95 V in
+20 us in code 3 sweeps 930 MHz at 47.4 MHz/us, and its largest error from a
+straight line is 11.4 MHz, 1.2 % of the sweep (`make chirp`, doc/chirp.rst).
+The run takes 0.2 CPU seconds.
+
+With the leakage bench's decks rerun for 8 ns, the model reads 1.7 to 2.7 dB
+less rejection than the transistors at the load for the three samples of
+widest imbalance at each slow corner, so its figure is on the safe side
+(`make leakage-check`, doc/leakage_check.rst).
+
+.. image:: chirp.png
+   :width: 75%
+
+Known limits
+------------
+
+- No sg13_lv device should see more than 1.5 V between two terminals. The
+  largest core device voltage is 1.58 V at tt and 1.53 V at slow_cold, and
+  `make crossed` finds 1.74 V at ss, -40 C and 1.32 V. The swing is
+  voltage-limited, and less tail current would cost phase noise and start-up
+  margin. This is on the pending list.
+- The trap is 16.5 dB lower at 12 GHz than at 24 GHz, against the 20 dB that
+  the architecture asks of it. The fundamental is still 63.7 dB below the
+  second harmonic at the load.
+- The phase-noise estimate meets -92 dBc/Hz with 3.5 dB to spare at slow_hot,
+  and the model's estimate misses the -96 dBc/Hz stretch row there. The
+  pair's flicker corner sets most of the 1 MHz figure.
+- A detector whose bleed device is four times too long still falls within
+  the 35 ns before the strobe, so the self-test tolerates it.
+- The transformer, traps and buffer coil are lumped models. Their layout and
+  the macro's top level are not drawn, and every figure will move once they
+  are.

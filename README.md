@@ -61,30 +61,41 @@ it says so while any block is a schematic.
 | selftest_bits | selftest.bits_wrong | 0 | 0 | all four | extracted core | `signoff run`, bench selftest |
 | sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
-| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | not built | slow_cold, slow_hot | model | not built |
-| model_frequency | model.freq_err_pct | at most 0.3 % | not built | all four | model | not built |
-| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | not built | all four | model | not built |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | not built | all four | model | not built |
-| sequencer_setup, _hold, _routing | seq_flow | slack at least 0, no violation | not built | once | routed logic | not built |
+| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | 46.8 dB (slow_cold, sample 40) | slow_cold, slow_hot, 40 samples | model fed by the extracted cores | `signoff run`, bench leakage |
+| model_frequency | model.freq_err_pct | at most 0.3 % | 0.155 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
+| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 15.7 % (slow_hot) | all four | model | `signoff run`, bench model |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | -95.0 dBc/Hz (slow_hot), missed at slow_hot and fast_hot, gates nothing | all four | model | `signoff run`, bench model |
+| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 2.67 ns (slow, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
+| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.125 ns (fast, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
+| sequencer_routing | seq_flow.route_violations | 0 | 0 | once | routed sequencer | `signoff run`, bench seq_flow |
+
+Both configurations end in SIGNOFF PASS. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives the pins, the operating
+conditions and every figure at each corner with its source, and its plots.
 
 The drawn core has no DRC error in the kit's deck, matches its schematic in
 LVS, and covers 5385 um2. The chosen band codes are 3 at tt and slow_cold, 4
 at slow_hot and 2 at fast_hot, each covering the band with at least 143 MHz to
-spare at either end. Rows that are not built, and the figures that miss a
-target of the architecture, are listed with their reasons in
-`signoff/pending`. The phase-noise estimate includes the pair's flicker corner
-in Leeson's equation, taken from a block run of the pair leaf at the core's
-operating point. The output spectrum of the main bench at tt is in
-`doc/main_spectrum.png` (`make spectrum-png`), the layout in `doc/vco_core_layout.png` (`make layout-png`), the detector
-and comparator over mismatch in `doc/detector_mismatch.rst` and the crossed
-corners in `doc/crossed_corners.rst`.
+spare at either end. The model of the VCO (model/bitchirp.va) takes its
+parameters at each corner from block runs of one extracted core, the
+transformer and the pair leaf, and one fixed capacitance from the whole
+circuit at 0.55 V. Its phase-noise estimate (-96.2 dBc/Hz at tt) sits beside
+the transistors' (-96.8 dBc/Hz) in the datasheet. Five faults are planted in
+copies of the project and each is caught: core B's tail switch on EN_A
+(22.93 ns against 20), core A's B0 on VTUNE (0.403 % against 0.3 at
+fast_hot), core B's varactor bias on VTUNE (0.873 %), a strobe one cycle
+early in the sequencer (108 failures), and in vco_core's configuration a
+pair gate drawn to its own drain (LVS). Figures that miss a target of the
+architecture, and the fault that the design tolerates, are listed with their
+reasons in `signoff/pending`.
 
 ## Set-up
 
 The machine needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its
-XSPICE code models and d_cosim, xschem, KLayout, Magic, Netgen, Icarus
-Verilog, Verilator and Python 3 with pip, and `make crossed` also needs GNU
-time. Sign-off is the `signoff` command, which the project needs and does not
+XSPICE code models and d_cosim, OpenVAF, xschem, KLayout, Magic, Netgen,
+Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME` (its ihp-sg13g2 platform) and Python 3 with pip, and `make
+crossed` also needs GNU time. Sign-off is the `signoff` command, which the project needs and does not
 contain: it runs the benches at every corner and judges each figure against
 the locked limits. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -106,10 +117,15 @@ faults included:
 
 Longer runs are make targets outside CI, and their results are recorded in
 doc/: the peak detector and comparator over 40 mismatch samples at slow_hot,
-and each block's shortest bench at the five crossed corners:
+each block's shortest bench at the five crossed corners, a 20 us chirp
+through the model, the leakage model against longer transients of its
+widest samples, and the datasheet's plots:
 
     make detector-mismatch
     make crossed
+    make chirp
+    make leakage-check
+    make datasheet-plots spectrum-png layout-png flow-png
 
 ## Layout of the repository
 
@@ -119,10 +135,12 @@ and each block's shortest bench at the five crossed corners:
 | spice/ | transformer, traps, buffer coil, the sequencer's ngspice wrapper and the top cells bitchirp_analog and bitchirp |
 | layout/ | the drawn core's KLayout script, its picture, and the finger merge of its extracted netlist |
 | rtl/ | selftest_seq.sv |
-| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, seq_bench, core_margin, and the detector and crossed-corner targets) and the band search |
+| model/ | the VCO's Verilog-A model and its build and chirp rules |
+| flow/ | the sequencer's stock OpenROAD flow script, its constraints and its picture |
+| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, model, leakage, seq_bench, seq_flow, core_margin, and the detector, crossed-corner, chirp and leakage-check targets), the band search and the datasheet's plots |
 | measure/ | waveform measurements used by the benches |
 | tb/seq/ | the sequencer's Verilator bench and Icarus reset test |
 | signoff/ | the configurations of the macro and the drawn core, the locked limits' copies and the pending list |
 | targets/ | configurations of the make targets outside CI |
-| doc/ | design review table, design notes and the targets' records |
+| doc/ | datasheet, design review table, design notes and the targets' records |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
