@@ -2,9 +2,8 @@
 
 One short transient of the macro's output path gives each core's
 fundamental and second harmonic at its centre tap against its own tank
-voltage. An AC run of
-the buffer alone gives its gain at both frequencies. The compiled model then
-sums the taps through the buffer.
+voltage. An AC run of the buffer alone gives its gain at both frequencies.
+The compiled model then sums the taps through the buffer.
 """
 
 import numpy as np
@@ -15,7 +14,8 @@ from .circuit import IREF, checked, tran
 from .common import BenchError, main, report, values
 from .model_va import evaluate, parameter_defaults
 
-# mid band, where the band search lands at every corner
+# Mid band. The search picks codes 2 to 4 over the corners, and the taps'
+# imbalance hardly depends on the code, so one code serves every sample.
 CODE = 3
 VTUNE = 0.55
 
@@ -23,7 +23,6 @@ SETTLE = 2.5e-9
 WINDOW = 1e-9
 KICK = "pwl(0 0 10p 20u 20p 0)"
 NAMES = ("tpa", "tna", "tpb", "tnb", "cta", "ctb", "rfout")
-NODES = NAMES
 
 
 def tank_block(setting):
@@ -76,14 +75,14 @@ CW7 out 0 10f
 """
 
 
-def deck(setting, stop=SETTLE, name="leakage_taps"):
-    body = tank_block(setting) + tran(stop)
-    saved = " ".join(f"v({node})" for node in NODES)
+def deck(setting):
+    body = tank_block(setting) + tran(SETTLE)
+    saved = " ".join(f"v({node})" for node in NAMES)
     body += f"""
 .save {saved}
 .control
 run
-wrdata {name}.txt {saved}
+wrdata leakage_taps.txt {saved}
 .endc
 """
     return setting.deck("leakage, output path", body)
@@ -107,17 +106,15 @@ def imbalance(time, waves, start, stop):
     """Model parameters of the taps: each core's fundamental (eps) and second
     harmonic (eta) at its tap over core A's tank amplitude, in the phase of
     its own tank, and core B's tank phase against core A's (phi_ab)."""
-    tank_a = waves["tpa"] - waves["tna"]
-    frequency = checked(mean_frequency, time, tank_a, start, stop)
+    tanks = {core: waves[f"tp{core}"] - waves[f"tn{core}"] for core in "ab"}
+    frequency = checked(mean_frequency, time, tanks["a"], start, stop)
+    phasors = {core: checked(phasor, time, tank, frequency, start, stop) for core, tank in tanks.items()}
+    reference = abs(phasors["a"])
+    if not reference > 0:
+        raise BenchError("core A's tank does not oscillate")
+    angles = {core: np.angle(value) for core, value in phasors.items()}
     parameters = {}
-    reference = None
-    angles = {}
-    for core in "ab":
-        tank = checked(phasor, time, waves[f"tp{core}"] - waves[f"tn{core}"], frequency, start, stop)
-        if reference is None:
-            reference = abs(tank)
-        angle = np.angle(tank)
-        angles[core] = angle
+    for core, angle in angles.items():
         tap = waves[f"ct{core}"]
         first = checked(phasor, time, tap, frequency, start, stop) * np.exp(-1j * angle) / reference
         second = checked(phasor, time, tap, 2 * frequency, start, stop, frequency) * np.exp(-2j * angle) / reference
@@ -130,8 +127,6 @@ def imbalance(time, waves, start, stop):
             }
         )
     parameters["phi_ab"] = float(np.angle(np.exp(1j * (angles["b"] - angles["a"]))))
-    if not reference > 0:
-        raise BenchError("core A's tank does not oscillate")
     return frequency, reference, parameters
 
 

@@ -14,11 +14,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.spectrum import mean_frequency, rejection_db
+from measure.spectrum import rejection_db
 from measure.waveform import MeasureError, read_wrdata
 
 from .common import BenchError
-from .leakage import NAMES, SETTLE, imbalance
+from .leakage import CODE, NAMES, SETTLE, VTUNE, imbalance
 from .model_va import evaluate, parameter_defaults
 
 STOP = 8e-9
@@ -79,14 +79,12 @@ def longer_run(folder, temperature):
 
     record = read_wrdata(folder / "leakage_long.txt", names=list(NAMES))
     start = STOP - LONG_WINDOW
-    tank = record["tpa"] - record["tna"]
-    frequency = mean_frequency(record.time, tank, start, STOP)
+    frequency, _, parameters = imbalance(record.time, record, start, STOP)
     load = rejection_db(record.time, record["rfout"], frequency, 2, 1, start, STOP)
 
-    _, _, parameters = imbalance(record.time, record, start, STOP)
     gain = figures((folder / "command.log").read_text())
     parameters.update(gain_f1=gain["buffer_gain_f1"], gain_f2=gain["buffer_gain_f2"])
-    model = evaluate(folder / "model_long", {**parameter_defaults(), **parameters}, [(3, 0.55)], temperature)
+    model = evaluate(folder / "model_long", {**parameter_defaults(), **parameters}, [(CODE, VTUNE)], temperature)
     return model.h1rej_db, load
 
 

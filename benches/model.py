@@ -15,13 +15,12 @@ from scipy.optimize import curve_fit
 
 from measure.band import BAND_BOTTOM, BAND_TOP
 from measure.phasenoise import BOLTZMANN
-from measure.spectrum import harmonic_amplitude, mean_frequency
 
 from . import band
-from .circuit import checked, core_net, pair_leaf
+from .circuit import IREF, checked, core_net, pair_leaf
 from .common import BenchError, main, report, values
-from .model_va import PARAMETERS, evaluate
-from .phasenoise import flicker_corner
+from .model_va import PARAMETERS, evaluate, parameter_defaults
+from .phasenoise import FLICKER_SWEEP, LEAF_DEVICE, flicker_corner
 from .tuning import SWEEP
 
 # Small-signal sweep of the core. It reaches past the tuning range by the
@@ -31,8 +30,6 @@ MIDDLE = 0.55
 CODES = range(8)
 LOW_FREQUENCY = 1e9
 FIT_ERROR = 1e-15
-FLICKER_SWEEP = (1e4, 1e8)
-LEAF_DEVICE = "n.xleaf.xm1.nsg13_lv_nmos"
 KVCO_STEP = 0.01
 
 
@@ -72,7 +69,7 @@ def block_deck(setting, code, frequency):
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
     body = f"""
 VDD vdd 0 {vdd}
-IIREF vdd iref 50u
+IIREF vdd iref {IREF}
 VEN en 0 {vdd}
 VVT vtune 0 {MIDDLE}
 {bits}
@@ -84,7 +81,7 @@ VTP tp 0 dc {vdd} ac 0.5
 VTN tn 0 dc {vdd} ac 0.5 180
 
 * the same core fed through ideal chokes, for its noise across a noiseless probe
-IPIREF vdd piref 50u
+IPIREF vdd piref {IREF}
 XPBIAS piref en en vdd ptailg ptailg_off pvb_var pvb_buf pvb_det vdd 0 bias
 XPROBED ptp ptn vtune pvb_var b0 b1 b2 ptailg vdd 0 vco_core
 LPP vdd ptp 1u
@@ -311,25 +308,11 @@ def bench(setting):
 
 
 def with_defaults(parameters):
-    """The block-run parameters with the settings and, at nominal, the leakage
-    terms that the leakage bench sets."""
-    full = dict(parameters)
-    for name, value in {**SETTINGS, **LEAKAGE_DEFAULTS}.items():
-        full.setdefault(name, value)
-    missing = [name for name in PARAMETERS if name not in full]
-    if missing:
-        raise BenchError("model parameters missing: " + ", ".join(missing))
-    return full
+    """The block-run parameters over the model's own defaults (quadrature
+    points, bit threshold, phase reference, Leeson's offset) and, at nominal,
+    the leakage terms that the leakage bench sets."""
+    return {**parameter_defaults(), **LEAKAGE_DEFAULTS, **parameters}
 
-
-# quadrature points, bit threshold, phase reference and Leeson's offset
-SETTINGS = {
-    "points": 64,
-    "v_logic": 0.6,
-    "f_ref": 24.125e9,
-    "offset": 1e6,
-    "cores": 2,
-}
 
 # A balanced macro: a trace of fundamental at the taps, equal second harmonics.
 LEAKAGE_DEFAULTS = {

@@ -158,6 +158,10 @@ def run_flow(work):
     return results
 
 
+def openroad(script, folder, log_name):
+    return run_tool([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name], folder, log_name)
+
+
 def time_corner(results, corner, folder):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
@@ -168,8 +172,7 @@ def time_corner(results, corner, folder):
     script = folder / f"{corner}.tcl"
     script.write_text(TIMING.format(liberty=liberty, odb=results / "6_final.odb", sdc=SDC,
                                     spef=results / "6_final.spef"))
-    text = run_tool([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name],
-               folder, f"{corner}.log")
+    text = openroad(script, folder, f"{corner}.log")
     problems = setup_problems(text)
     if problems:
         raise BenchError(f"check_setup at {corner}: {problems[0]}")
@@ -183,8 +186,7 @@ def check_layout(results, folder):
         path.unlink(missing_ok=True)
     script = folder / "layout.tcl"
     script.write_text(LAYOUT.format(odb=results / "6_final.odb", drc=drc, antenna=antenna))
-    text = run_tool([tool("openroad"), "-no_init", "-no_splash", "-threads", "2", "-exit", script.name],
-               folder, "layout.log")
+    text = openroad(script, folder, "layout.log")
     usage = cell_usage(text)
     fill_count, fill_area = usage.get("Fill cell", (0, 0.0))
     return {
