@@ -339,3 +339,14 @@ sweep, and the bench stops with an error rather than printing a figure, which
 the sign-off counts as a crash and not a catch. The third circuit fault is
 instead core B's varactor bias pin wired to VTUNE on its instance line, which
 the model bench shows as a 0.85 % miss at tt.
+
+Reversed winding is no fault of the macro
+-----------------------------------------
+
+Core B's winding connected with its ends swapped on the transformer's
+instance line was also tried as a circuit fault. The start-up bench then
+prints a mode error of 180 degrees at tt (`signoff sim signoff/bitchirp.toml
+startup --corner tt` on a patched copy), but the cores simply lock with core
+B's tank reversed, which is still the coil's even mode, and the output and
+start-up times are unchanged. A slip that the macro does not notice is no
+planted fault, so it was not kept.
