@@ -153,6 +153,38 @@ leakage-check: all
 	$(PYTHON) -m benches.leakage_check build/leakage_check doc/leakage_check.rst --command '$(LEAKAGE_COMMAND)'
 
 # ---------------------------------------------------------------------------
+# The transformer's even-mode Q at 15 instead of 22.5, beside the macro as
+# designed, at slow_hot. Not part of check. The patch goes into one of two
+# copies of the working tree, so the product keeps its winding Q. A missed
+# row or a crashed bench still lets the record be written.
+
+EVEN_MODE_Q = build/even_mode_q
+EVEN_MODE_Q_SIM = signoff sim signoff/bitchirp.toml main phasenoise margin --corner slow_hot --samples 0 -j 1 --out ../signoff
+EVEN_MODE_Q_BUILT = build/xschem build/rtl build/gds build/extracted build/model
+
+.PHONY: even-mode-q
+
+even-mode-q: all
+	rm -rf $(EVEN_MODE_Q)
+	@mkdir -p $(EVEN_MODE_Q)
+	git describe --always --dirty > $(EVEN_MODE_Q)/commit.txt
+	for variant in default raised; do \
+	  mkdir -p $(EVEN_MODE_Q)/$$variant/project/build && \
+	  rsync -a --exclude /.git --exclude /build --exclude __pycache__ --exclude .pytest_cache ./ $(EVEN_MODE_Q)/$$variant/project/ && \
+	  rsync -a $(EVEN_MODE_Q_BUILT) $(EVEN_MODE_Q)/$$variant/project/build/ || exit 1; \
+	done
+	patch -p1 --fuzz=0 --no-backup-if-mismatch -d $(EVEN_MODE_Q)/raised/project < targets/even_mode_q.patch
+	$(MAKE) -j2 --no-print-directory $(EVEN_MODE_Q)/default/done $(EVEN_MODE_Q)/raised/done
+	$(PYTHON) -m benches.even_mode_q_report $(EVEN_MODE_Q) doc/even_mode_q.rst
+
+# The copied build keeps its times, so make in the copy remakes only what is stale.
+$(EVEN_MODE_Q)/%/done:
+	$(MAKE) -C $(@D)/project --no-print-directory all
+	@echo 'cd $(@D)/project && $(EVEN_MODE_Q_SIM)' > $(@D)/command.txt
+	-cd $(@D)/project && $(TIMED) -o ../signoff.time $(EVEN_MODE_Q_SIM) > ../signoff.txt 2>&1
+	@touch $@
+
+# ---------------------------------------------------------------------------
 # The model and its chirp, the sequencer's flow and the datasheet's figures
 
 include model/model.mk

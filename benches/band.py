@@ -5,6 +5,7 @@ from measure.spectrum import harmonic_amplitude, mean_frequency
 
 from .circuit import ANALOG, TANKS, band_inputs, checked, logic_input, sources, tran
 from .common import BenchError
+from .stress import varactor_nodes, varactor_voltage
 
 POINTS = (0.15, 0.55, 0.95)
 SETTLE = 3.5e-9
@@ -28,11 +29,13 @@ def band_deck(setting, code, vtune, name):
     body += ANALOG + "\n"
     body += "".join(f"IKICK{index} {positive} {negative} {KICK}\n" for index, (positive, negative) in enumerate(TANKS))
     body += tran(SETTLE)
+    gates = " ".join(f"v({node})" for node in varactor_nodes(setting, "xana"))
     body += f"""
-.save v(xana.tpa) v(xana.tna)
+.save v(xana.tpa) v(xana.tna) {gates}
 .control
 run
 wrdata {name}.txt v(xana.tpa)-v(xana.tna)
+wrdata {name}_varactor.txt {gates}
 .endc
 """
     return name, setting.deck(f"band {code} at {vtune} V", body)
@@ -58,6 +61,13 @@ def settled_tank(setting, code, vtune, prefix="band"):
     frequency = checked(mean_frequency, record.time, record["tank"], start, SETTLE)
     amplitude = checked(harmonic_amplitude, record.time, record["tank"], frequency, start, SETTLE)
     return 2 * frequency, amplitude
+
+
+def varactor_oxide(setting, code, vtune, prefix="band"):
+    """Largest gate-to-channel voltage of the varactors over a run that settled_frequencies has made."""
+    name = record_name(prefix, code, vtune)
+    nodes = varactor_nodes(setting, "xana")
+    return varactor_voltage(setting, setting.waves(f"{name}_varactor", nodes), "xana")
 
 
 def predicted_middles(probed):

@@ -20,12 +20,23 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # a 1 ps step, where second-order gear reads 50 to 70 MHz low.
 OPTIONS = ".options method=trap reltol=1e-3"
 
+# KLU factors the extracted cores' matrix about 1.4 times faster than the
+# default solver in a transient, with the same result to nine digits, but it
+# breaks .noise, so decks with a noise analysis keep the default.
+KLU = ".options klu"
+NOISE_ANALYSIS = re.compile(r"^\s*\.?noise\s", re.IGNORECASE | re.MULTILINE)
+
 # ngspice lines that void a run
 FATAL = re.compile(
     r"^(error|fatal)|\berror\b|timestep too small|singular matrix|no convergence|"
     r"could not find|unable to open|unknown (subckt|model|parameter)|measure .* failed|aborted",
     re.IGNORECASE,
 )
+
+
+def options(body):
+    """Simulator options of a deck: KLU unless the deck runs a noise analysis."""
+    return [OPTIONS] if NOISE_ANALYSIS.search(body) else [OPTIONS, KLU]
 
 
 class BenchError(RuntimeError):
@@ -90,7 +101,7 @@ class Setting:
                     raise BenchError(f"{compiled} is missing, run make")
                 link.symlink_to(compiled)
             includes += [f".include {ROOT / model}" for model in LOGIC_MODELS]
-        return "\n".join([f"* {title}", *includes, OPTIONS, body.strip(), ".end", ""])
+        return "\n".join([f"* {title}", *includes, *options(body), body.strip(), ".end", ""])
 
     def run(self, name, deck):
         """Run one deck in batch mode and return its log. Any ngspice error fails the bench."""

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.band import BAND_BOTTOM, BAND_TOP
-from measure.phasenoise import coupled_cores, leeson_dbc, refer_to_harmonic
+from measure.phasenoise import control_dbc, coupled_cores, density_at, leeson_dbc, refer_to_harmonic, total_dbc
 from measure.startup import envelope, final_amplitude
 from measure.waveform import MeasureError, read_wrdata
 
@@ -15,6 +15,7 @@ from . import selftest, startup
 from .circuit import THRESHOLD
 from .common import BenchError
 from .model_va import band_code, evaluate, read_parameters
+from .phasenoise import CODES, control_record
 from .tuning import SWEEP
 
 STARTUP_RECORD = ("tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b")
@@ -27,6 +28,11 @@ PHASE_NOISE_FIGURES = (
     "noise_factor",
     "pair_leaf_flicker_corner_mhz",
     "pn_1mhz_dbc",
+    "pn_leeson_dbc",
+    "pn_ctrl_dbc",
+    "kvco_ghz_per_v",
+    "v_ctrl_nv",
+    "pn_code",
 )
 OFFSETS = (1e4, 1e8)
 MARKED_OFFSET = 1e6
@@ -169,39 +175,61 @@ def phase_noise_curve(figures, temperature, offsets):
     return np.array(values)
 
 
+def phase_noise_terms(folder, figures, temperature, offsets):
+    """Leeson's term, the control term and their total at the output for each
+    offset, in the code that the bench found worse. The control term comes
+    from that code's recorded noise spectrum and its K_VCO."""
+    code = figures["pn_code"]
+    if code not in CODES:
+        raise MeasureError(f"the bench printed code {code:g}, not one of {CODES}")
+    record = read_wrdata(Path(folder) / f"{control_record(int(code))}.txt", names=["density"])
+    density = density_at(record.time, record["density"], offsets)
+    leeson = phase_noise_curve(figures, temperature, offsets)
+    control = control_dbc(offsets, figures["kvco_ghz_per_v"] * 1e9, density)
+    return leeson, control, total_dbc(leeson, control)
+
+
 def phase_noise_plot(folder, output, run=None):
-    """Leeson's curve from the bench's printed figures, 1 MHz marked; returns the 1 MHz value."""
+    """Leeson's term, the control term and their total from the bench's figures
+    and its control-line record, 1 MHz marked; returns the 1 MHz total."""
     corner, _, temperature = conditions(folder)
     figures = printed_figures(folder, PHASE_NOISE_FIGURES)
-    marked = float(phase_noise_curve(figures, temperature, [MARKED_OFFSET])[0])
-    if abs(marked - figures["pn_1mhz_dbc"]) > REPRODUCED_DB:
-        raise MeasureError(
-            f"the curve gives {marked:.2f} dBc/Hz at 1 MHz but the bench printed {figures['pn_1mhz_dbc']:.2f}"
-        )
+    terms = phase_noise_terms(folder, figures, temperature, np.array([MARKED_OFFSET]))
+    for value, name in zip(terms, ("pn_leeson_dbc", "pn_ctrl_dbc", "pn_1mhz_dbc")):
+        if abs(value[0] - figures[name]) > REPRODUCED_DB:
+            raise MeasureError(
+                f"the curve gives {value[0]:.2f} dBc/Hz at 1 MHz but the bench printed {name} {figures[name]:.2f}"
+            )
+    marked = float(terms[2][0])
     offsets = np.logspace(np.log10(OFFSETS[0]), np.log10(OFFSETS[1]), 161)
-    curve = phase_noise_curve(figures, temperature, offsets)
+    leeson, control, total = phase_noise_terms(folder, figures, temperature, offsets)
     corner_offset = figures["pair_leaf_flicker_corner_mhz"] * 1e6
+    code = int(figures["pn_code"])
 
     plt = pyplot()
     figure, axes = plt.subplots(**FIGURE)
-    axes.semilogx(offsets, curve, linewidth=1)
-    axes.plot(MARKED_OFFSET, marked, "o", markersize=5)
+    axes.semilogx(offsets, total, linewidth=1.2, color="C0", label="total")
+    axes.semilogx(offsets, leeson, linewidth=0.9, linestyle="--", color="C1", label="Leeson's term")
+    axes.semilogx(offsets, control, linewidth=0.9, linestyle=":", color="C2", label="control line")
+    axes.plot(MARKED_OFFSET, marked, "o", markersize=5, color="C0")
     axes.annotate(f"{marked:.1f} dBc/Hz at 1 MHz", (MARKED_OFFSET, marked), textcoords="offset points",
                   xytext=(8, 8), fontsize=8)
     if OFFSETS[0] < corner_offset < OFFSETS[1]:
         axes.axvline(corner_offset, linestyle=":", linewidth=0.8, color="gray")
-        axes.text(corner_offset, curve.min(), " flicker corner", fontsize=7, color="gray", va="bottom")
+        axes.text(corner_offset, total.min(), " flicker corner", fontsize=7, color="gray", va="bottom")
     parameters = (
-        f"f0 {figures['f0_ghz']:.2f} GHz per core, output at twice f0\n"
+        f"code {code}, f0 {figures['f0_ghz']:.2f} GHz per core, output at twice f0\n"
         f"amplitude {figures['amplitude_v']:.3f} V, Rp {figures['tank_ohm']:.0f} ohm, QL {figures['loaded_q']:.1f}\n"
-        f"F {figures['noise_factor']:.2f}, fc {frequency_text(corner_offset)}, {temperature:g} C, two cores locked"
+        f"F {figures['noise_factor']:.2f}, fc {frequency_text(corner_offset)}, {temperature:g} C, two cores locked\n"
+        f"K_VCO {figures['kvco_ghz_per_v']:.2f} GHz/V, v_ctrl {figures['v_ctrl_nv']:.1f} nV/sqrt(Hz) at 1 MHz"
     )
     axes.text(0.98, 0.97, parameters, transform=axes.transAxes, fontsize=7, ha="right", va="top",
               bbox={"facecolor": "white", "edgecolor": "0.8", "linewidth": 0.5})
+    axes.legend(fontsize=7, loc="lower left")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(offset) at RFOUT (dBc/Hz)")
     axes.grid(True, which="both", linewidth=0.3)
-    description = "Phase noise at RFOUT, estimate from .noise and Leeson's equation"
+    description = f"Phase noise at RFOUT in code {code}, Leeson's term and the control line"
     axes.set_title(title(description, folder, run, corner), fontsize=8)
     save(figure, output)
     return MARKED_OFFSET, marked

@@ -3,8 +3,9 @@
 The tank equation f = 1 / (2 pi sqrt(L C)) is filled from runs of single
 blocks whose pins the bench drives itself: one extracted core with the bias
 block (its small-signal capacitance against VTUNE and for each band code,
-its loss and noise), the transformer (the even-mode inductance) and the pair
-leaf (flicker corner). The whole circuit at 0.55 V in the chosen code gives
+its loss and noise), both cores on the bias block (the control line's
+noise), the transformer (the even-mode inductance) and the pair leaf
+(flicker corner). The whole circuit at 0.55 V in the chosen code gives
 one fixed capacitance and the tank amplitude. The rest of the sweep is only
 compared with, never fitted to, so a fault that bends the tuning curve
 shows as model error.
@@ -14,13 +15,13 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 from measure.band import BAND_BOTTOM, BAND_TOP
-from measure.phasenoise import BOLTZMANN
+from measure.phasenoise import BOLTZMANN, control_dbc
 
 from . import band
 from .circuit import IREF, checked, core_net, pair_leaf
 from .common import BenchError, main, report, values
 from .model_va import PARAMETERS, evaluate, parameter_defaults
-from .phasenoise import FLICKER_SWEEP, LEAF_DEVICE, flicker_corner
+from .phasenoise import FLICKER_SWEEP, LEAF_DEVICE, NOISE_INPUT, control_voltage, flicker_corner
 from .tuning import SWEEP
 
 # Small-signal sweep of the core. It reaches past the tuning range by the
@@ -154,6 +155,43 @@ VLEAFS leaf_source 0 dc 0
     return setting.deck("model block runs", body)
 
 
+def control_deck(setting, code, offset):
+    """Noise of core A's control voltage (mean gate against VS) at ``offset`` Hz.
+
+    We take both extracted cores on one bias block here, not the single core
+    of block_deck, because the cores share VB_VAR and the second core's feeds
+    load it. The VTUNE pin is fed through the same 1 kohm and 1 pF as in the
+    macro's benches, because that resistor's noise reaches VS. On the first
+    drawn network one core with an ideal VTUNE source read 47 nV/sqrt(Hz) at
+    tt where the macro reads 43. The tank pins sit at VDD, as the coil holds
+    them there far below its resonance.
+    """
+    vdd = setting.vdd
+    bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
+    body = f"""
+VDD vdd 0 {vdd}
+IIREF vdd iref {IREF}
+RIREF vdd iref 1meg
+VEN en 0 {vdd}
+VVT vtune_source 0 {MIDDLE}
+RVT vtune_source vtune 1k
+CVT vtune 0 1p
+{bits}
+XBIAS iref en en vdd tailg_a tailg_b vb_var vb_buf vb_det vdd 0 bias
+XCA vdd vdd vtune vb_var b0 b1 b2 tailg_a vdd 0 vco_core
+XCB vdd vdd vtune vb_var b0 b1 b2 tailg_b vdd 0 vco_core
+BCTRL ctrl 0 v={control_voltage(setting, ["xca"])}
+{NOISE_INPUT}
+.control
+noise v(ctrl) VNOISEIN lin 3 {offset:.9g} {offset * 1.001:.9g}
+setplot previous
+let v_ctrl = onoise_spectrum[0]
+echo RESULT v_ctrl $&v_ctrl
+.endc
+"""
+    return setting.deck("control-line noise, both cores", body)
+
+
 def smooth_cv(vtune, base, slope, step1, middle1, width1, step2, middle2, width2):
     """The model's small-signal capacitance against VTUNE (bitchirp_vco's c_ss)."""
     return (
@@ -257,6 +295,12 @@ def bench(setting):
     if not (loss > 0 and noise_factor >= 1):
         raise BenchError(f"tank loss {loss:.4g} S and noise factor {noise_factor:.4g} from the block runs")
 
+    # control line at the model's offset
+    offset = parameter_defaults()["offset"]
+    v_ctrl = values(setting.run("model_control", control_deck(setting, code, offset)), ["v_ctrl"])["v_ctrl"]
+    if not v_ctrl > 0:
+        raise BenchError(f"control-line noise of {v_ctrl:.4g} V/sqrt(Hz) from the block run")
+
     parameters.update(
         l_even=l_even,
         c_fixed=0.0,
@@ -266,6 +310,7 @@ def bench(setting):
         tank_q=tank_q,
         noise_factor=noise_factor,
         flicker_corner=corner,
+        v_ctrl=v_ctrl,
     )
 
     # the one fixed capacitance, from the whole circuit at 0.55 V
@@ -287,6 +332,9 @@ def bench(setting):
         freq_err_pct=max(abs(error) for error in errors) * 100,
         kvco_spread_pct=spread,
         pn_1mhz_dbc=model.pn_dbc,
+        pn_ctrl_dbc=checked(control_dbc, offset, model.kvco, v_ctrl),
+        model_v_ctrl_nv=v_ctrl * 1e9,
+        model_kvco_ghz_per_v=model.kvco / 1e9,
         band_code=code,
         worst_error_vtune=SWEEP[worst],
         worst_error_signed_pct=errors[worst] * 100,

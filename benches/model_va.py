@@ -55,6 +55,7 @@ PARAMETERS = (
     "tank_q",
     "noise_factor",
     "flicker_corner",
+    "v_ctrl",
     "offset",
     "cores",
 )
@@ -75,15 +76,17 @@ MODEL_FATAL = re.compile(r"unrecognized parameter|out of bounds|not available", 
 
 
 class Evaluation(NamedTuple):
-    """Operating-point results, read as attributes or as evaluation["h1rej"] and ["pn"]."""
+    """Operating-point results, read as attributes or as evaluation["h1rej"], ["pn"] and ["kvco"].
+    K_VCO is in Hz/V at the output."""
 
     frequencies: dict
     h1rej_db: float
     pn_dbc: float
+    kvco: float
 
     def __getitem__(self, key):
         if isinstance(key, str):
-            names = {"frequencies": self.frequencies, "h1rej": self.h1rej_db, "pn": self.pn_dbc}
+            names = {"frequencies": self.frequencies, "h1rej": self.h1rej_db, "pn": self.pn_dbc, "kvco": self.kvco}
             if key not in names:
                 raise KeyError(key)
             return names[key]
@@ -193,7 +196,7 @@ def _circuit(parameters, code, vtune, temperature):
         model_card(parameters),
         f"vvtune vtune 0 {vtune}",
         *bit_sources,
-        "nvco vtune b0 b1 b2 freq phase h1rej pn vco",
+        "nvco vtune b0 b1 b2 freq phase h1rej pn kvco vco",
         f".temp {temperature}",
     ]
 
@@ -235,7 +238,7 @@ def _run(folder, name, deck):
 
 
 def evaluate(folder, parameters, points, temperature=27.0):
-    """f_out in Hz at every (code, vtune) point, and h1rej and pn at the first point.
+    """f_out in Hz at every (code, vtune) point, and h1rej, pn and K_VCO at the first point.
 
     All points run as operating points in one ngspice session, the sources
     changed with alter between them.
@@ -250,7 +253,7 @@ def evaluate(folder, parameters, points, temperature=27.0):
         control += [f"alter vb{bit} dc = {level}" for bit, level in enumerate(_bits(code))]
         control += ["op", f"echo POINT {index}", "print v(freq)"]
         if index == 0:
-            control.append("print v(h1rej) v(pn)")
+            control.append("print v(h1rej) v(pn) v(kvco)")
     control.append(".endc")
     deck = "\n".join(
         ["* bitchirp_vco operating points", *_circuit(parameters, first_code, f"dc {first_vtune!r}", temperature)]
@@ -273,13 +276,13 @@ def evaluate(folder, parameters, points, temperature=27.0):
         if (index, "v(freq)") not in found:
             raise BenchError(f"ngspice printed no frequency at code {point[0]}, VTUNE {point[1]} V")
         frequencies[point] = found[(index, "v(freq)")] * 1e9
-    for name in ("v(h1rej)", "v(pn)"):
+    for name in ("v(h1rej)", "v(pn)", "v(kvco)"):
         if (0, name) not in found:
             raise BenchError(f"ngspice printed no {name}")
-    values = [*frequencies.values(), found[(0, "v(h1rej)")], found[(0, "v(pn)")]]
+    values = [*frequencies.values(), found[(0, "v(h1rej)")], found[(0, "v(pn)")], found[(0, "v(kvco)")]]
     if not all(math.isfinite(value) for value in values):
         raise BenchError("the model gave a value that is not finite")
-    return Evaluation(frequencies, found[(0, "v(h1rej)")], found[(0, "v(pn)")])
+    return Evaluation(frequencies, found[(0, "v(h1rej)")], found[(0, "v(pn)")], found[(0, "v(kvco)")] * 1e9)
 
 
 def chirp(folder, parameters, code, low=0.15, high=0.95, ramp=20e-6, fall=4e-6, step=5e-9, temperature=27.0):

@@ -1,15 +1,28 @@
-"""Phase-noise estimate at 1 MHz from .noise, AC and Leeson's equation."""
+"""Phase-noise estimate at 1 MHz from .noise, AC, Leeson's equation and the control line's noise."""
+
+import re
 
 import numpy as np
 
-from measure.phasenoise import coupled_cores, leeson_dbc, noise_factor, refer_to_harmonic
+from measure.phasenoise import (
+    control_dbc,
+    coupled_cores,
+    density_at,
+    leeson_dbc,
+    noise_factor,
+    refer_to_harmonic,
+    total_dbc,
+    worst_code,
+)
 from measure.spectrum import harmonic_amplitude, mean_frequency
 from measure.waveform import MeasureError, check_waveform
 
+from . import band
 from .circuit import (
     ANALOG,
     band_inputs,
     checked,
+    core_net,
     logic_input,
     noise_density,
     noise_sources,
@@ -18,12 +31,13 @@ from .circuit import (
     sources,
     tran,
 )
-from .common import BenchError, main, report
+from .common import MODELS, ROOT, BenchError, main, report
 from .startup import settled_amplitude
 
-# near mid band
-CODE = 3
+# the ends of the bank, the lossiest code last
+CODES = (0, 7)
 VTUNE = 0.55
+KVCO_POINTS = (0.45, 0.65)
 
 SETTLE = 5e-9
 WINDOW = 1.5e-9
@@ -37,12 +51,30 @@ FLICKER_SWEEP = (1e4, 1e8)
 FIT_ERROR = 0.1
 LEAF_DEVICE = "n.xleaf.xm1.nsg13_lv_nmos"
 TANK = "v(xana.tpa)-v(xana.tna)"
-PROBES = """
-IPA xana.tpa xana.tna dc 0 ac 1
-IPB xana.tpb xana.tnb dc 0 ac 1
+
+# Control-line noise against offset, five points a decade, 1 MHz among them
+CONTROL_SWEEP = (1e4, 1e8, 5)
+PER_CODE = {
+    "pn_1mhz_dbc": "pn_1mhz_code{}_dbc",
+    "pn_leeson_dbc": "pn_leeson_code{}_dbc",
+    "pn_ctrl_dbc": "pn_ctrl_code{}_dbc",
+    "v_ctrl_nv": "v_ctrl_code{}_nv",
+    "v_ctrl_both_nv": "v_ctrl_both_code{}_nv",
+    "kvco_ghz_per_v": "kvco_code{}_ghz_per_v",
+}
+POLY_RESISTORS = {"rhigh", "rppd", "rsil"}
+MOS = re.compile(r"^sg13_\w+_[np]mos$")
+DEVICE_NOISE = re.compile(r"^onoise_total_[a-z]\.([\w.#]+)\.[\w#]+ = (\S+)$")
+
+# the nominal input of every noise run, whose output alone is read
+NOISE_INPUT = """
 VNOISEIN noise_in 0 dc 0 ac 1
 RNOISEIN noise_in 0 1k
 """
+PROBES = """
+IPA xana.tpa xana.tna dc 0 ac 1
+IPB xana.tpb xana.tnb dc 0 ac 1
+""" + NOISE_INPUT
 
 
 def resonance(frequency, impedance):
@@ -80,26 +112,30 @@ def flicker_corner(frequency, density):
     return float(flicker / white)
 
 
-def stimulus(setting, tails):
+def stimulus(setting, tails, code):
     vdd = setting.vdd
-    body = sources(vdd, VTUNE) + band_inputs(CODE, vdd)
+    body = sources(vdd, VTUNE) + band_inputs(code, vdd)
     for node, level in (("en_a", tails), ("en_b", tails), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, vdd)
     return body + ANALOG + "\n"
 
 
-def oscillation(setting, density):
-    """Fundamental frequency and its amplitude at core A's tank, both cores on and settled."""
-    body = stimulus(setting, 1) + noise_sources(setting, density) + tran(SETTLE)
+def oscillation_deck(setting, code, density):
+    name = f"oscillation_{code}"
+    body = stimulus(setting, 1, code) + noise_sources(setting, density) + tran(SETTLE)
     body += f"""
 .save v(xana.tpa) v(xana.tna)
 .control
 run
-wrdata oscillation.txt {TANK}
+wrdata {name}.txt {TANK}
 .endc
 """
-    setting.run("oscillation", setting.deck("oscillation, both cores", body))
-    record = setting.waves("oscillation", ["tank"])
+    return name, setting.deck(f"oscillation, both cores, code {code}", body)
+
+
+def oscillation(setting, code):
+    """Fundamental frequency and its amplitude at core A's tank, both cores on and settled."""
+    record = setting.waves(f"oscillation_{code}", ["tank"])
     time, tank = record.time, record["tank"]
     start = SETTLE - WINDOW
     frequency = checked(mean_frequency, time, tank, start, SETTLE)
@@ -108,7 +144,7 @@ wrdata oscillation.txt {TANK}
     return frequency, checked(harmonic_amplitude, time, tank, frequency, start, SETTLE)
 
 
-def small_signal(setting, tails, points):
+def small_signal(setting, code, tails, points):
     """Noise current density across core A's tank at ``points``, tails off or on.
 
     Every noise source of interest acts as a current across the tank, so the
@@ -120,9 +156,9 @@ def small_signal(setting, tails, points):
     The sweep has three points because ngspice 45 returns only the first for
     ``ac lin 2``. The noise analysis comes first so that its plot is noise1.
     """
-    name = f"tank_{'on' if tails else 'off'}"
+    name = f"tank_{'on' if tails else 'off'}_{code}"
     sweep = f"lin {len(points)} {points[0]:.9g} {points[-1]:.9g}"
-    body = stimulus(setting, tails) + PROBES
+    body = stimulus(setting, tails, code) + PROBES
     body += f"""
 .control
 noise v(xana.tpa, xana.tna) VNOISEIN {sweep}
@@ -144,18 +180,19 @@ wrdata {name}_z.txt real({TANK}) imag({TANK})
     return noise["density"] ** 2 / magnitude**2
 
 
-def passive_tank(setting, frequency):
+def passive_tank(setting, code, frequency):
     """Loaded Q and parallel resistance at core A's tank, tails off, both tanks driven in the even mode."""
     low, high, count = SWEEP
-    body = stimulus(setting, 0) + PROBES
+    name = f"tank_sweep_{code}"
+    body = stimulus(setting, 0, code) + PROBES
     body += f"""
 .control
 ac lin {count} {low * frequency:.6g} {high * frequency:.6g}
-wrdata tank_sweep.txt mag({TANK})
+wrdata {name}.txt mag({TANK})
 .endc
 """
-    setting.run("tank_sweep", setting.deck("passive tank, even mode", body))
-    record = setting.waves("tank_sweep", ["impedance"])
+    setting.run(name, setting.deck("passive tank, even mode", body))
+    record = setting.waves(name, ["impedance"])
     _, resistance, quality = checked(resonance, record.time, record["impedance"])
     return quality, resistance
 
@@ -167,10 +204,11 @@ def pair_flicker(setting):
     We take the pair and not the tail because the pair's white noise is what
     the noise factor counts across the tank. The leaf's tail reaches its
     source through 1 ohm, whose voltage reads the drain noise current flat
-    over the whole sweep.
+    over the whole sweep. The bank is coupled through capacitors, so the DC
+    point and this corner are the same in every code.
     """
     low, high = FLICKER_SWEEP
-    body = stimulus(setting, 1) + PROBES + pair_leaf()
+    body = stimulus(setting, 1, CODES[0]) + PROBES + pair_leaf()
     body += """
 XLEAF leaf_drain leaf_drain leaf_tail 0 pair_leaf
 RLEAF leaf_tail leaf_source 1
@@ -191,34 +229,211 @@ wrdata flicker.txt onoise_{LEAF_DEVICE}
     return checked(flicker_corner, record.time, record["density"] ** 2)
 
 
-def bench(setting):
-    density = noise_density(setting, CODE, VTUNE)
-    frequency, amplitude = oscillation(setting, density)
+def control_voltage(setting, cores):
+    """B-source expression of the mean varactor gate against VS, over ``cores`` (xana.xca and so on)."""
+    gates = [f"v({core}.{core_net(setting, side)})" for core in cores for side in ("gp", "gn")]
+    sources = [f"v({core}.{core_net(setting, 'vs')})" for core in cores]
+    return f"({'+'.join(gates)})/{len(gates)}-({'+'.join(sources)})/{len(sources)}"
+
+
+def control_record(code, both=False):
+    """Name of the record of the control-line noise spectrum in one code."""
+    return f"control_{'both_' if both else ''}{code}"
+
+
+def control_noise(setting, code):
+    """Offsets and the noise densities (V/sqrt(Hz)) of core A's control voltage
+    and of both cores' mean, both tails on, at the DC operating point.
+
+    The B sources are probes of the bench alone and load nothing. The first
+    run keeps every device's share for check_noise_sources.
+    """
+    low, high, per_decade = CONTROL_SWEEP
+    name = control_record(code)
+    both = control_record(code, both=True)
+    sweep = f"dec {per_decade} {low:.6g} {high:.6g}"
+    body = stimulus(setting, 1, code) + NOISE_INPUT
+    body += f"BCTRL ctrl 0 v={control_voltage(setting, ['xana.xca'])}\n"
+    body += f"BCTRLBOTH ctrl_both 0 v={control_voltage(setting, ['xana.xca', 'xana.xcb'])}\n"
+    body += f"""
+.control
+noise v(ctrl) VNOISEIN {sweep} 1
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+setplot noise2
+print all > {name}_devices.txt
+noise v(ctrl_both) VNOISEIN {sweep}
+setplot noise3
+wrdata {both}.txt onoise_spectrum
+.endc
+"""
+    setting.run(name, setting.deck(f"control-line noise, code {code}", body))
+    core_a = setting.waves(name, ["density"])
+    cores = setting.waves(both, ["density"])
+    if not np.array_equal(core_a.time, cores.time):
+        raise BenchError(f"{name} and {both} ran at different offsets")
+    checked_count = check_noise_sources(setting.folder / f"{name}_devices.txt", macro_devices(setting))
+    return core_a.time, core_a["density"], cores["density"], checked_count
+
+
+def subcircuits(texts):
+    """Instances of every subcircuit in SPICE texts, as {name: [(instance, model)]}, lower case."""
+    found = {}
+    for text in texts:
+        lines = []
+        for line in text.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.lower().split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt" and len(words) > 1:
+                current = found.setdefault(words[1], [])
+                current.clear()
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                named = [word for word in words[1:] if "=" not in word]
+                if named:
+                    current.append((words[0], named[-1]))
+    return found
+
+
+def noisy_devices(texts, top="bitchirp_analog", prefix="xana", bias="bias"):
+    """Paths of every poly resistor under ``top`` and every MOS device in its bias cell."""
+    cells = subcircuits(texts)
+    for name in (top, bias):
+        if name not in cells:
+            raise BenchError(f"no subcircuit {name} in the netlists")
+    resistors, bias_devices = [], []
+
+    def walk(cell, path, in_bias):
+        for instance, model in cells[cell]:
+            name = f"{path}.{instance}"
+            if model in POLY_RESISTORS:
+                resistors.append(name)
+            elif in_bias and MOS.match(model):
+                bias_devices.append(name)
+            elif model in cells:
+                walk(model, name, in_bias or model == bias)
+
+    walk(top, prefix, False)
+    if not resistors or not bias_devices:
+        raise BenchError(f"{top} holds {len(resistors)} poly resistors and {len(bias_devices)} bias devices")
+    return resistors + bias_devices
+
+
+def macro_devices(setting):
+    texts = [setting.netlist.read_text()] + [(ROOT / model).read_text() for model in MODELS]
+    return noisy_devices(texts)
+
+
+def check_noise_sources(path, devices):
+    """Fail unless every device in ``devices`` adds noise in an ngspice noise
+    summary (``print all`` of the integrated plot). Returns how many were checked.
+
+    The kit's devices are subcircuits, so ngspice names each noise total after
+    the device inside, such as n.xana.xca.x26.nr1. ngspice 45 prints an OSDI
+    resistor's total as 1e10 times its body's thermal part, so only a share
+    above zero is read here, never its size.
+    """
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the noise summary {path}: {error}") from None
+    shares = {}
+    for line in lines:
+        match = DEVICE_NOISE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{path}: {line.strip()!r} is not a number") from None
+            shares[match.group(1)] = max(shares.get(match.group(1), 0.0), value)
+    if not shares:
+        raise BenchError(f"{path} holds no device noise totals")
+    silent = [device for device in devices if not shares.get(device, 0) > 0]
+    if silent:
+        raise BenchError(f"{path}: no noise from " + ", ".join(silent))
+    return len(devices)
+
+
+def tuning_gains(setting):
+    """K_VCO at the output in Hz/V about VTUNE 0.55 V for each code, from
+    settled frequencies at 0.45 and 0.65 V."""
+    low, high = KVCO_POINTS
+    found = band.settled_frequencies(setting, [(code, vtune) for code in CODES for vtune in KVCO_POINTS], "kvco")
+    gains = {code: (found[(code, high)] - found[(code, low)]) / (high - low) for code in CODES}
+    for code, gain in gains.items():
+        if not gain > 0:
+            raise BenchError(f"frequency does not rise with VTUNE in code {code} ({gain:.4g} Hz/V)")
+    return gains
+
+
+def leeson_term(setting, code, corner):
+    """Leeson's term at the output in one code, and the figures that set it."""
+    frequency, amplitude = oscillation(setting, code)
 
     # noise factor 10% below f0, where neither transfer is singular
     points = np.linspace(CHECK, EVALUATE, 3) * frequency
-    tank = small_signal(setting, 0, points)
-    total = small_signal(setting, 1, points)
+    tank = small_signal(setting, code, 0, points)
+    total = small_signal(setting, code, 1, points)
     check = checked(noise_factor, total[0], tank[0], squared=True)
     factor = checked(noise_factor, total[-1], tank[-1], squared=True)
     if abs(check - factor) > SPREAD * factor:
-        raise BenchError(f"noise factor {factor:.3g} at {EVALUATE} f0 but {check:.3g} at {CHECK} f0")
+        raise BenchError(f"noise factor {factor:.3g} at {EVALUATE} f0 but {check:.3g} at {CHECK} f0 in code {code}")
 
-    quality, resistance = passive_tank(setting, frequency)
-    corner = pair_flicker(setting)
-
+    quality, resistance = passive_tank(setting, code, frequency)
     fundamental = checked(
         leeson_dbc, OFFSET, frequency, amplitude, resistance, quality, factor, setting.temp + 273.15, corner
     )
     output = checked(coupled_cores, checked(refer_to_harmonic, fundamental))
+    return output, {
+        "noise_factor": factor,
+        "loaded_q": quality,
+        "tank_ohm": resistance,
+        "amplitude_v": amplitude,
+        "f0_ghz": frequency / 1e9,
+    }
+
+
+def bench(setting):
+    densities = {code: noise_density(setting, code, VTUNE) for code in CODES}
+    setting.run_together([oscillation_deck(setting, code, densities[code]) for code in CODES])
+    gains = tuning_gains(setting)
+    corner = pair_flicker(setting)
+
+    results = {}
+    for code in CODES:
+        leeson, figures = leeson_term(setting, code, corner)
+        offsets, core_a, cores, devices = control_noise(setting, code)
+        v_ctrl = checked(density_at, offsets, core_a, OFFSET)
+        control = checked(control_dbc, OFFSET, gains[code], v_ctrl)
+        results[code] = {
+            "pn_1mhz_dbc": checked(total_dbc, leeson, control),
+            "pn_leeson_dbc": leeson,
+            "pn_ctrl_dbc": control,
+            "v_ctrl_nv": v_ctrl * 1e9,
+            "v_ctrl_both_nv": checked(density_at, offsets, cores, OFFSET) * 1e9,
+            "kvco_ghz_per_v": gains[code] / 1e9,
+            **figures,
+        }
+
+    worst, _ = checked(worst_code, {code: result["pn_1mhz_dbc"] for code, result in results.items()})
+    per_code = {
+        pattern.format(code): results[code][name] for code in CODES for name, pattern in PER_CODE.items()
+    }
     report(
-        pn_1mhz_dbc=output,
-        noise_factor=factor,
-        loaded_q=quality,
-        tank_ohm=resistance,
-        amplitude_v=amplitude,
-        f0_ghz=frequency / 1e9,
+        **results[worst],
+        pn_code=worst,
         pair_leaf_flicker_corner_mhz=corner / 1e6,
+        **per_code,
+        noise_devices_checked=devices,
+        cpu_s=setting.cpu_seconds,
     )
 
 

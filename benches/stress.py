@@ -65,3 +65,26 @@ def largest_terminal_voltage(setting, record, prefix):
                 b = record[nodes[second]] if nodes[second] != "0" else 0.0
                 worst = max(worst, float(np.max(np.abs(np.asarray(a) - b))))
     return worst
+
+
+VARACTORS = ("varactor_p", "varactor_n")
+
+
+def varactor_nodes(setting, prefix):
+    """Gate and VS nodes of both cores' varactors, in a fixed order."""
+    nodes = []
+    for core in ("a", "b"):
+        found = core_nodes(setting, prefix, core)
+        nodes += [found[name] for device in VARACTORS for name in CORE_DEVICES[device]]
+    return sorted(set(nodes))
+
+
+def varactor_voltage(setting, record, prefix):
+    """Largest |V(gate) - V(VS)| of either core's varactor halves over the whole record."""
+    worst = 0.0
+    for core in ("a", "b"):
+        nodes = core_nodes(setting, prefix, core)
+        for device in VARACTORS:
+            drain, gate = CORE_DEVICES[device]
+            worst = max(worst, float(np.max(np.abs(np.asarray(record[nodes[gate]]) - record[nodes[drain]]))))
+    return worst

@@ -23,7 +23,8 @@ def bench(setting):
     # sweep in the chosen code, and the neighbours' three points
     neighbours = [number for number in (code - 1, code + 1) if number in CODES]
     wanted = [(code, vtune) for vtune in SWEEP] + [(number, vtune) for number in neighbours for vtune in band.POINTS]
-    known.update(band.settled_frequencies(setting, [point for point in wanted if point not in known], prefix="tuning"))
+    fresh = [point for point in wanted if point not in known]
+    known.update(band.settled_frequencies(setting, fresh, prefix="tuning"))
 
     sweep = np.array([known[(code, vtune)] for vtune in SWEEP])
     slope = np.mean(np.diff(sweep) / np.diff(SWEEP))
@@ -32,11 +33,17 @@ def bench(setting):
         for number in sorted([code, *neighbours])
         for vtune in band.POINTS
     }
+    # the search made some points of the chosen code and this bench the rest
+    oxide = max(
+        band.varactor_oxide(setting, code, vtune, prefix="tuning" if (code, vtune) in fresh else "band")
+        for vtune in SWEEP
+    )
     report(
         f_bottom_ghz=sweep.min() / 1e9,
         f_top_ghz=sweep.max() / 1e9,
         band_code=code,
         kvco_ghz_per_v=slope / 1e9,
+        varactor_vmax_v=oxide,
         **points,
         cpu_s=setting.cpu_seconds,
     )

@@ -29,12 +29,16 @@ behind its twin.
 What is drawn
 -------------
 
-The two cores are one drawn cell, vco_core (5385 um2, common-centroid pair,
-varactor halves and bank mirrored about the tank axis), and every figure
+The two cores are one drawn cell, vco_core (9250 um2, common-centroid pair,
+varactor halves and bank mirrored about the tank axis, and the varactors'
+4.7 Mohm gate feed line in twenty sections below them), and every figure
 marked "extracted" below simulates its extracted netlist with capacitance
 only. The transformer, the two centre-tap traps and the buffer's load coil
 are lumped SPICE models (Q 15, Q 10 and Q 10), because the kit has no
-inductor. The buffer, bias, detector and comparator are schematics with
+inductor. The transformer's Q 15 is each winding's own. In the even mode,
+where the macro runs, a winding sees L(1 + k) with the same series loss, so
+the effective Q there is 22.5. `make even-mode-q` runs the macro at slow_hot
+with the loss raised to an even-mode Q of 15 (doc/even_mode_q.rst). The buffer, bias, detector and comparator are schematics with
 estimated wire loads. The sequencer has been through the stock OpenROAD
 flow for the kit (137 cells, 104 um square), but the macro's own top level is
 not drawn. A chip team that places the macro must draw the transformer,
@@ -180,85 +184,85 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - Bench
    * - Band code chosen (tt, slow_cold, slow_hot, fast_hot)
      - 2
+     - 2
      - 3
-     - 4
      -
      - extracted
-     - tuning (3, 3, 4, 2)
+     - tuning (2, 2, 3, 2)
    * - Output frequency, VTUNE 0.55 V, chosen code
-     - 24.034
-     - 24.034
-     - 24.177
+     - 24.059
+     - 24.091
+     - 24.175
      - GHz
      - extracted
      - main
    * - Output frequency, VTUNE 0.15 V
-     - 23.511
-     - 23.578
-     - 23.691
+     - 23.512
+     - 23.563
+     - 23.637
      - GHz
      - extracted
      - tuning
    * - Output frequency, VTUNE 0.95 V
-     - 24.493
-     - 24.518
-     - 24.661
+     - 24.498
+     - 24.541
+     - 24.629
      - GHz
      - extracted
      - tuning
    * - K_VCO, mean over 0.15 to 0.95 V
-     - 1.175
-     - 1.175
-     - 1.227
+     - 1.215
+     - 1.223
+     - 1.240
      - GHz/V
      - extracted
      - tuning
    * - Output power into 50 ohm (2f)
-     - -15.4
-     - -8.5
-     - -8.3
+     - -15.2
+     - -8.6
+     - -8.6
      - dBm
      - extracted
      - main
    * - Second harmonic over fundamental at the load
-     - 63.7
-     - 67.2
-     - 67.2
+     - 59.6
+     - 61.8
+     - 61.9
      - dB
      - extracted
      - main
    * - The same, worst of 40 mismatch samples (slow corners)
-     - 46.8
+     - 45.7
      - \-
-     - 77.9
+     - 81.9
      - dB
      - model fed by extracted cores
      - leakage
    * - Supply power, both cores on
-     - 10.5
+     - 10.6
      - 14.3
      - 18.2
      - mW
      - extracted
      - main
    * - Start-up to 80 %, core A alone
-     - 1.81
-     - 2.02
-     - 2.25
+     - 1.75
+     - 2.00
+     - 2.31
      - ns
      - extracted
      - startup
    * - Start-up to 80 %, core B alone
-     - 1.81
+     - 1.78
      - 1.99
-     - 2.24
+     - 2.31
      - ns
      - extracted
      - startup
    * - Start-up to 80 %, both cores
-     - 1.12
+     - 1.11
      - 1.30
-     - 1.73
+     - 1.76
      - ns
      - extracted
      - startup
@@ -270,37 +274,58 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted
      - startup
    * - Start-up margin, core A alone (slow corners, 40 samples)
-     - 2.40
+     - 2.37
      - \-
      -
      -
      - extracted
      - margin
    * - Start-up margin, core B alone (slow corners, 40 samples)
-     - 2.40
+     - 2.36
      - \-
      -
      -
      - extracted
      - margin
    * - Start-up margin, both cores (slow corners, 40 samples)
-     - 4.66
+     - 4.60
      - \-
      -
      -
      - extracted
      - margin
    * - Phase noise at 1 MHz from the carrier, estimate
-     - -97.4
-     - -96.8
-     - -95.5
+     - -96.6
+     - -96.1
+     - -94.7
      - dBc/Hz
-     - extracted, .noise and Leeson
+     - extracted, .noise, Leeson and control line
+     - phasenoise (worse of codes 0 and 7)
+   * - Control-line term of the phase noise at 1 MHz (worse code)
+     - -106.4
+     - -104.3
+     - -102.2
+     - dBc/Hz
+     - extracted, .noise
+     - phasenoise
+   * - Varactor control noise at 1 MHz, one core's gates against VS
+     - 5.2
+     - 6.2
+     - 7.7
+     - nV/sqrt(Hz)
+     - extracted, .noise
+     - phasenoise
+   * - K_VCO at VTUNE 0.55 V, code 0 and code 7
+     - 1.16
+     - 1.38, 1.19
+     - 1.43
+     - GHz/V
+     - extracted
      - phasenoise
    * - Phase noise at 1 MHz, the model's estimate
-     - -96.9
-     - -96.2
-     - -95.0
+     - -96.6
+     - -95.6
+     - -94.5
      - dBc/Hz
      - model from block runs
      - model
@@ -311,8 +336,22 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      -
      - extracted
      - selftest
-   * - Largest voltage across any core device
+   * - Largest voltage across a varactor's oxide, VTUNE 0.15 to 0.95 V
+     - 1.26
      - 1.38
+     - 1.41
+     - V
+     - extracted
+     - tuning
+   * - Peak detector settling to 10 %, slower of rise and fall
+     - 5.2
+     - 6.2
+     - 8.2
+     - ns
+     - schematic
+     - detector
+   * - Largest voltage across any core device
+     - 1.40
      - 1.58
      - 1.58
      - V
@@ -343,7 +382,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
 Every row of the specification is met at every corner where it applies. The
 start-up margin is the small-signal negative conductance over the tank loss,
 at the worst band code and VTUNE, and the specification asks for at least 2.
-At slow_cold the margins are 3.07 (core alone) and 5.91 (both). The
+At slow_cold the margins are 2.99 (core alone) and 5.78 (both). The
 sequencer's own bench and its reset test report no failure and no unknown
 output.
 
@@ -384,10 +423,32 @@ Output and phase noise
    :width: 80%
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so phase noise is an estimate from .noise and Leeson's equation,
-with the pair's flicker corner from a noise run of the pair leaf. The flicker
-corner (10 to 12 MHz) lies above the 1 MHz offset and sets most of the
-figure there.
+transient, so phase noise is an estimate with two terms that add in power.
+Leeson's term uses the tank's loss, Q and amplitude, the noise factor from
+.noise near f0 and the pair's flicker corner from a noise run of the pair
+leaf. The flicker corner (11 to 13 MHz) lies above the 1 MHz offset and
+sets most of that term. The control-line term, 20 log10(K_VCO v_ctrl /
+(sqrt(2) fm)), counts the low-frequency noise on the varactors' control
+voltage, which moves the frequency directly. v_ctrl is the .noise density of
+core A's mean gate against its VS node in the running macro, with the
+bench's 1 kohm VTUNE source, and K_VCO comes from settled frequencies at 0.45
+and 0.65 V. Both terms are computed in band codes 0 and 7, and the worse
+total is reported: code 0 at tt and fast_hot, code 7 at the slow corners,
+where its loaded Q falls to about 15. At 1 MHz the control term lies 6.5 to
+9.3 dB under Leeson's term. Below about 60 kHz it is the larger, set by
+VB_VAR's filter. The plot shows both terms and their total at tt
+(`signoff sim signoff/bitchirp.toml phasenoise --corner tt`).
+
+The varactors' gates are AC-coupled to the tank and biased from VB_VAR,
+which sits 0.26 V above a threshold replica and is filtered by 1 Mohm and
+5.4 pF. In each core VB_VAR reaches the midpoint of two 65 kohm resistors
+between the gates through a 4.7 Mohm line, so the resistors' own noise stays
+differential and only the line's noise current reaches the gates' common
+mode. After power-up VB_VAR and the gates settle with time constants of
+about 5 us (filter) and 13 us (line and gates), so about 100 us should pass
+before the frequency is relied on. That wait is estimated from the time
+constants by hand and was not simulated, because every bench starts from
+the operating point.
 
 .. image:: phase_noise.png
    :width: 80%
@@ -422,42 +483,49 @@ chosen code at nine points from 0.15 to 0.95 V, which it was not fitted to
      - Phase noise, model (dBc/Hz)
      - Phase noise, transistors (dBc/Hz)
    * - tt
-     - 0.089
+     - 0.111
      - 0.95
-     - 4.8
-     - -96.2
-     - -96.8
+     - 10.2
+     - -95.6
+     - -96.1
    * - slow_cold
-     - 0.140
+     - 0.111
      - 0.95
-     - 3.2
-     - -96.9
-     - -97.4
+     - 7.5
+     - -96.6
+     - -96.6
    * - slow_hot
-     - 0.155
-     - 0.95
-     - 15.7
-     - -95.0
-     - -95.5
-   * - fast_hot
-     - 0.098
+     - 0.156
      - 0.15
-     - 3.7
-     - -95.2
-     - -95.9
+     - 15.1
+     - -94.6
+     - -94.7
+   * - fast_hot
+     - 0.099
+     - 0.95
+     - 14.9
+     - -94.5
+     - -94.7
 
 The specification asks for at most 0.3 %. The K_VCO spread (at most 30 %) and
 the model's phase noise (-96 dBc/Hz) are stretch rows that gate nothing, and
-the phase-noise stretch row is missed at slow_hot and fast_hot. The model's
-noise factor comes from a block noise run of one core across a noiseless
-probe and reads 6.5 to 8.4 against the transistor bench's 5.8 to 6.9, while
-its tank Q and amplitude agree within 6 % and 2 %, so the two estimates agree
-within 0.7 dB.
+the phase-noise stretch row is missed at tt, slow_hot and fast_hot. Both
+estimates carry the control line's term: the model takes v_ctrl from a block
+run of both extracted cores on the bias block with the bench's VTUNE source
+(6.2 nV/sqrt(Hz) at tt, as the macro reads) and K_VCO from the derivative of
+its own frequency equation. The model's noise factor comes from a block
+noise run of one core across a noiseless probe and differs from the
+transistor bench's, and the model reads one band code where the bench reads
+the worse of codes 0 and 7, so the two estimates agree within 0.5 dB rather
+than exactly.
 
 Through the model fitted at tt, a sawtooth of VTUNE from 0.15 to 0.95 V in
-20 us in code 3 sweeps 930 MHz at 47.4 MHz/us, and its largest error from a
-straight line is 11.4 MHz, 1.2 % of the sweep (`make chirp`, doc/chirp.rst).
-The run takes 0.2 CPU seconds.
+20 us in code 2 sweeps 936 MHz at 48.1 MHz/us, and its largest error from a
+straight line is 38.1 MHz, 4.1 % of the sweep (`make chirp`, doc/chirp.rst).
+The lower VB_VAR that keeps the varactors' oxide within 1.5 V puts the
+sweep's ends further up the C-V curve's shoulders, so K_VCO varies by 10 %
+over the band at tt, where it varied by 5 % before. The run takes 0.3 CPU
+seconds.
 
 With the leakage bench's decks rerun for 8 ns, the model reads 1.7 to 2.7 dB
 less rejection than the transistors at the load for the three samples of
@@ -470,19 +538,28 @@ widest imbalance at each slow corner, so its figure is on the safe side
 Known limits
 ------------
 
-- No sg13_lv device should see more than 1.5 V between two terminals. The
-  largest core device voltage is 1.58 V at tt and 1.53 V at slow_cold, and
-  `make crossed` finds 1.74 V at ss, -40 C and 1.32 V. The swing is
-  voltage-limited, and less tail current would cost phase noise and start-up
-  margin. This is on the pending list.
-- The trap is 16.5 dB lower at 12 GHz than at 24 GHz, against the 20 dB that
-  the architecture asks of it. The fundamental is still 63.7 dB below the
+- No sg13_lv device should see more than 1.5 V from gate to source, gate to
+  drain or drain to source. The pair reaches 1.58 V at tt and 1.54 V at
+  slow_cold and fast_hot, and `make crossed` found 1.74 V at ss, -40 C and
+  1.32 V on the previous core. The varactors' oxide stays within 1.41 V at
+  the four corners but reaches 1.57 V at VTUNE 0.15 V at that crossing
+  (tuning on targets/crossed.toml). The swing is voltage-limited, and less
+  tail current would cost phase noise and start-up margin. This is on the
+  pending list.
+- The trap is 16 dB lower at 12 GHz than at 24 GHz, against the 20 dB that
+  the architecture asks of it. The fundamental is still 59.6 dB below the
   second harmonic at the load.
-- The phase-noise estimate meets -92 dBc/Hz with 3.5 dB to spare at slow_hot,
-  and the model's estimate misses the -96 dBc/Hz stretch row there. The
-  pair's flicker corner sets most of the 1 MHz figure.
-- A detector whose bleed device is four times too long still falls within
-  the 35 ns before the strobe, so the self-test tolerates it.
+- The phase-noise estimate meets -92 dBc/Hz with 2.7 dB to spare at slow_hot
+  (code 7), 0.7 dB inside the -94 dBc/Hz that the architecture aims at, and
+  the model's estimate misses the -96 dBc/Hz stretch row at three corners.
+  The pair's flicker corner sets most of the 1 MHz figure.
+- With the transformer's even-mode Q at 15 instead of 22.5, output power and
+  a single core's start-up margin miss their rows at slow_hot
+  (doc/even_mode_q.rst).
+- The band codes and tuning at the five crossings were rerun on this core
+  with the tuning bench (codes 1 to 5, each covering the band), but the rest
+  of doc/crossed_corners.rst and doc/detector_mismatch.rst come from the
+  previous core and detector and were not rerun.
 - The transformer, traps and buffer coil are lumped models. Their layout and
   the macro's top level are not drawn, and every figure will move once they
   are.

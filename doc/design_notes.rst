@@ -350,3 +350,111 @@ startup --corner tt` on a patched copy), but the cores simply lock with core
 B's tank reversed, which is still the coil's even mode, and the output and
 start-up times are unchanged. A slip that the macro does not notice is no
 planted fault, so it was not kept.
+
+Control-line noise of 28 to 74 nV/sqrt(Hz)
+------------------------------------------
+
+Once the phase-noise bench counted the noise on the varactors' control
+voltage, the first drawn network failed the phase_noise row at every corner
+(-87.4 dBc/Hz at tt, -82.7 at fast_hot, `signoff sim signoff/bitchirp.toml
+phasenoise` at four corners, extracted core). Core A's mean gate against VS
+carried 43 nV/sqrt(Hz) at 1 MHz at tt and 74 at fast_hot. Most of it was the
+VB_VAR source's own flicker and channel noise, which nothing filtered, and the
+rest the two 65 kohm feeds, whose midpoint sat on VB_VAR's 1.9 pF and so saw
+an AC ground. VB_VAR is now filtered (1 Mohm in ten sections and 5.4 pF, a
+corner near 30 kHz), and each core reaches its gates through a line of its
+own, described in the next notes.
+
+Feed noise crossing between the cores
+-------------------------------------
+
+The first repair put one 1.5 Mohm line in the bias block and left the cores'
+65 kohm feeds as they were. The mean of all four gates then read 7.1 nV/sqrt(Hz)
+at tt, but each core's own mean read 17, because the feeds of one core drove
+the other core's gates through the shared, now light, VB_VAR net. The two
+cores' deviations cancel only as long as their coupling holds them to one
+frequency, which is too much to lean on. Each core now has its own
+4.7 Mohm line from its VB_VAR pin to the midpoint VM of its two 65 kohm
+halves, inside vco_core, and the bench reads one core's mean (5.2 to
+7.7 nV/sqrt(Hz) at the four corners).
+
+A longer line did not help
+--------------------------
+
+At fast_hot a 4.7 Mohm line gave 9.95 nV/sqrt(Hz) with a 1 kohm VS feed,
+against the 10 nV target. Sixteen sections (7.5 Mohm) in place of ten gave
+8.09 against 8.24 nV/sqrt(Hz): the line's own capacitance makes its
+admittance at 1 MHz nearly independent of its length once it is longer than
+its diffusion length, so its noise current stops falling. What helps is
+more capacitance at the gates. The coupling capacitors went from 24 to
+29.5 um square (860 fF to 1.3 pF), and the VS feed from 2.2 kohm to
+550 ohm (rppd 2 um wide), whose noise moves VS against the gates
+directly.
+
+Varactor oxide at 1.57 V
+------------------------
+
+At VTUNE 0.15 V the varactor gates reached 1.84 V peak against a VS of
+0.15 V at tt (1.57 V across the oxide), because the gates swing about 0.7 V
+around a bias near 1.0 V, and the larger coupling capacitors add to the
+swing. VB_VAR's offset over the threshold replica went from 0.55 V to
+0.26 V (R1 from 54 to 24 um). The tuning curve moved up by about 100 MHz
+but kept its slope, because the swing averages the C-V curve over about
+1.4 V. The range then fell to 948 MHz at slow_hot with only 398 MHz above
+0.55 V, so the varactor halves went from 90 to 94 um. The oxide now sees at
+most 1.41 V at the four corners (tuning prints varactor_vmax_v).
+
+Every transient 1.5 times slower
+--------------------------------
+
+The two lines and the filter added about 340 equations to the macro, and
+each whole-circuit transient took 1.5 times as long at the same time points
+(a kicked band deck at tt: 21 s before, 33 s after). Replacing the poly
+resistors with ideal ones saved only a tenth, so the cost is the sparse
+solver's fill-in, not the resistor model. KLU solves the same deck in 22 s
+with the frequency equal to nine digits, so every deck without a noise
+analysis now runs with KLU. Noise decks keep the default solver, because KLU
+breaks .noise.
+
+Detector fall of 17.8 ns at slow_cold
+-------------------------------------
+
+The detector bench steps the tank at TPA from both cores' largest amplitude
+(0.815 V) to nothing. At slow_cold the 5 uA bleed had to bring OUT - REF
+down from 516 mV, plus about 65 mV of comparator kick-back as STROBE falls
+with the state, at about 33 mV/ns, which took 17.8 ns against the 15 ns row.
+The unit deck's 12 ns came from a 0.3 V peak. The bleed devices M2 and M4
+went from 0.5 to 1 um wide (10 uA), and the worst fall is now 8.2 ns, at the
+cost of 11 mV of the smallest step. A bleed device four times too long is
+now caught by the detector bench and is planted as a fault.
+
+Repeated time points in the detector's record
+---------------------------------------------
+
+ngspice takes steps far below 1e-20 s after each PWL corner, and wrdata with
+12 digits prints them as one time, which read_wrdata refuses. The detector
+bench puts the record on a uniform grid of half the largest step before
+wrdata. With the step left to the error control the detector's levels moved
+by 5 %, so the bench caps it at 10 ps, which agrees with a 2 ps cap within
+0.01 ns.
+
+One core with an ideal VTUNE source
+-----------------------------------
+
+The model's v_ctrl first came from the model bench's one-core block deck,
+with an ideal VTUNE source. It read 47.1 nV/sqrt(Hz) at tt on the first
+network where the macro read 43.3, because the second core's feeds load the
+shared VB_VAR and the bench's source resistor reaches VS. The model's v_ctrl
+now comes from a block run of both extracted cores on one bias block with
+the benches' 1 kohm and 1 pF VTUNE source, which reads the macro's figure.
+
+Output power at an even-mode Q of 15
+------------------------------------
+
+With the winding loss raised so that the even mode's Q is 15 (`make
+even-mode-q`), the output power at slow_hot fell by about 10 dB while the
+tank amplitude fell only 15 %. The tail node's 2f voltage barely changed,
+but the common-mode 2f at the tank and at the taps fell to about a third, so
+the loss is in how the coil's common-mode path turns the 2f current into
+voltage at the taps. The cause was not traced further. The record in
+doc/even_mode_q.rst lists the miss.

@@ -9,7 +9,14 @@ specification, done by reading alone. Rows 13 to 18 came from runs of the
 first whole circuit at four corners and from a reading of the plan for the
 corners, the layout, the model and the flow by one reviewer who had no part in
 it. Rows 19 and 20 are the two findings of that review that belong to the
-model, and came with it. Every fix is in the architecture or in the
+model, and came with it. Rows 21 to 26 came from a review of the landed
+macro, read as a designer reads it at a review and checked with short block
+runs of the schematic core, and they cover the noise on the varactors'
+control line, the varactors' stress, the even-mode Q and the detector's
+settling. The same review's findings on the band bank's off state, the
+trap in the running circuit, the stress of the other core devices and the
+common-centroid varactors and bank are not yet repaired, and their figures
+stand on the pending list where they miss a target. Every fix is in the architecture or in the
 design, and no limit was eased. The last column names the run that shows each
 case. Where the part that covers it is not built yet, the row says which part
 will, and the item is on the pending list.
@@ -205,3 +212,91 @@ will, and the item is on the pending list.
        core's operating point, as the phasenoise bench does.
      - model prints pn_1mhz_dbc and pair_leaf_flicker_corner_mhz; the
        datasheet sets it beside phasenoise's estimate at each corner.
+   * - 21
+     - Leeson's term sees only the noise near f0. Noise at the offset on the
+       varactors' control voltage moves the frequency directly, and on the
+       first drawn network (65 kohm gate feeds, VB_VAR unfiltered) one core's
+       mean gate against VS carried 28 to 74 nV/sqrt(Hz) at 1 MHz, so the
+       phase_noise row failed at every corner once that was counted
+       (-82.7 dBc/Hz at fast_hot) while the bench printed -95.5.
+     - high
+     - phasenoise adds L_ctrl = 20 log10(K_VCO v_ctrl / (sqrt(2) fm)) to
+       Leeson's term in power, with v_ctrl from .noise of core A's mean gate
+       against VS in the analog macro with the bench's VTUNE source, and
+       K_VCO from settled frequencies at 0.45 and 0.65 V. VB_VAR is filtered
+       to a corner near 30 kHz and each core feeds its gates through a
+       4.7 Mohm line of its own to the midpoint of two 65 kohm halves. The
+       model's estimate has the same term, with v_ctrl from a block run of
+       both cores on the bias block and K_VCO from its own frequency
+       equation.
+     - phasenoise at four corners prints pn_leeson_dbc, pn_ctrl_dbc,
+       v_ctrl_nv and kvco_ghz_per_v: v_ctrl 5.2 to 7.7 nV/sqrt(Hz), worst
+       total -94.7 dBc/Hz at slow_hot. model prints model_v_ctrl_nv,
+       model_kvco_ghz_per_v and pn_ctrl_dbc.
+   * - 22
+     - The phase-noise bench read band code 3 alone, while the chosen codes
+       run from 2 to 4 and the lossiest bank state is code 7.
+     - low
+     - phasenoise computes both terms in codes 0 and 7 and reports the worse
+       total, with every term of each code. The band search's code is not
+       used, because the search costs more CPU than the second code.
+     - phasenoise at four corners: code 7 is the worse at both slow corners
+       (loaded Q about 15), code 0 at tt and fast_hot.
+   * - 23
+     - A gate feed of megohms is an RC line at 1 MHz. The kit's resistor
+       model puts half of its body capacitance at each end, which hides the
+       line's noise at the offset and hangs its capacitance on the gate at
+       12 GHz.
+     - high
+     - Each core's 4.7 Mohm line is drawn and netlisted as twenty rhigh
+       sections, and its noise is read from the extracted netlist. The line
+       ends at VM, the midpoint of the two 65 kohm halves, which carries no
+       tank signal, so its capacitance stays off the tank. Its noise floor
+       did not fall with more length, so the gates got more capacitance
+       (1.3 pF coupling capacitors) and VS a quieter feed (550 ohm).
+       phasenoise checks that every poly resistor of the macro and every
+       bias device has a share in the .noise summary.
+     - phasenoise at four corners (v_ctrl_nv at most 10 nV/sqrt(Hz),
+       noise_devices_checked), tuning at four corners (the tuning budget).
+   * - 24
+     - The varactors' oxide was read at VTUNE 0.55 V alone. With the gates
+       near 1.0 V and 0.7 V of swing it reached 1.57 V at VTUNE 0.15 V at
+       tt, against the 1.5 V limit, which holds from gate to source and
+       drain (the bulk is the substrate and is judged against forward bias).
+     - medium
+     - VB_VAR sits 0.26 V over its threshold replica instead of 0.55 V, and
+       the varactor halves grew from 90 to 94 um to keep 950 MHz of tuning.
+       The pair's part of the stress is set by the amplitude and belongs to
+       the tail-current trim.
+     - tuning at four corners prints varactor_vmax_v over the chosen code's
+       sweep from 0.15 to 0.95 V: at most 1.41 V (slow_cold). At the ss,
+       -40 C, 1.32 V crossing it reads 1.57 V, on the pending list with the
+       pair's stress.
+   * - 25
+     - Each winding has Q 15 alone, but in the even mode it sees L(1 + k)
+       with the same loss, an effective Q of 22.5, and margin, amplitude,
+       start-up and phase noise all rest on that.
+     - medium
+     - The datasheet states both figures. ``make even-mode-q`` runs main,
+       phasenoise and the margin's nominal sample at slow_hot with the
+       winding loss raised to an even-mode Q of 15, beside the design as
+       drawn, and records both, misses too.
+     - doc/even_mode_q.rst (``make even-mode-q``): at slow_hot with the
+       even-mode Q at 15, output power falls to -26.5 dBm against the
+       -18 dBm row and a single core's nominal margin to 1.83 against 2,
+       while phase noise (-93.0 dBc/Hz) and both cores' margin (3.50) still
+       meet.
+   * - 26
+     - The specification asks for a peak detector that settles within 15 ns,
+       but no locked row held it, so a slow detector passed as long as the
+       self-test still read right at the strobe.
+     - medium
+     - A locked row, detector_settling, at every corner. The detector bench
+       drives the detector through the tank's own impedance, with the
+       comparator, the bias block and the strobe as its load, and steps the
+       amplitude at TPA between nothing and one core's smallest and both
+       cores' largest amplitude. The bleed doubled to 10 uA to meet it. A
+       bleed device four times too long, which the self-test tolerates
+       within its 35 ns strobe, is now caught by this row and is planted.
+     - detector at four corners: at most 8.2 ns (slow_cold); the faults check with
+       tests/faults/slow_bleed_detector.patch fails detector_settling_typical.

@@ -9,10 +9,11 @@ SIZES = {
     "x1.M1": dict(w=50, l=0.13, ng=25),
     "x2.M1": dict(w=32, l=0.3, ng=16),
     "x2.C1": dict(w=25, l=25),
-    "x3.C1": dict(w=24, l=24),
+    "x3.C1": dict(w=29.5, l=29.5),
     "x3.R1": dict(w=0.5, l=20),
-    "x3.M1": dict(w=90, l=0.13, ng=45),
-    "x3.R3": dict(w=0.5, l=4),
+    "x3.M1": dict(w=94, l=0.13, ng=47),
+    "x3.R3": dict(w=2, l=4),
+    "x3.R4": dict(w=0.5, l=72),
     "x4.C1": dict(w=2.7, l=2.7),
     "x4.C3": dict(w=3.8, l=3.8),
     "x4.C5": dict(w=5.4, l=5.4),
@@ -22,6 +23,8 @@ SIZES = {
     "x4.R1": dict(w=0.5, l=20),
 }
 BITS = [("x4.C1", "x4.M1"), ("x4.C3", "x4.M2"), ("x4.C5", "x4.M3")]
+# sections of the gate feed line, x3.R4 to x3.R23
+LINE_SECTIONS = 20
 OUTPUT = "build/gds/vco_core.gds"
 
 LAYERS = {
@@ -467,7 +470,7 @@ for side in (-1, 1):
 
 # Tuning feed, bias lines and the substrate rail along the bottom
 tuning = SIZES["x3.R3"]
-feed_y = bank_bottom - 1.6
+feed_y = bank_bottom - 1.1 - tuning["w"]
 left_head, right_head = resistor("rppd", tuning, -side_edge, feed_y)
 label("Metal1", "VTUNE", right_head.center().x, right_head.center().y)
 rect("Metal1", left_head.center().x, left_head.bottom, -edge_column, left_head.top)
@@ -484,7 +487,6 @@ for side in (-1, 1):
     stack(x - 0.4, vb_var_y[0], x + 0.4, vb_var_y[1], 2, 4)
 rect("Metal3", vs_down[-1][0] - 0.25, vs_y[0], vs_down[1][0] + 0.25, vs_y[1])
 rect("Metal2", -edge_column - 0.4, vb_var_y[0], edge_column + 0.4, vb_var_y[1])
-label("Metal2", "VB_VAR", 0, sum(vb_var_y) / 2)
 
 # substrate ties: the rail, a strip up each side and one down from each ring corner
 rail_outer = max(edge_column + 1.2, bleed_inner + bleed["l"] + 2.0)
@@ -505,6 +507,34 @@ for side, far in bleeder_heads:
 cell_bottom = rail[0] - 1.6
 rect("Metal3", rail_outer - 1.0, cell_bottom, rail_outer, rail[0] - 0.6)
 label("Metal3", "VDD", rail_outer - 0.5, rail[0] - 1.1)
+
+# Gate feed line below the rail: twenty rhigh sections in a serpentine, from VM (the feed
+# bus above) at the top row down to the VB_VAR pin at the bottom row
+section = SIZES["x3.R4"]
+section_params = dict(w=section["w"], l=section["l"], b=0, model="res_rhigh")
+probe = layout.create_cell("rhigh", "SG13_dev", {key: (microns(value) if key in ("w", "l") else str(value))
+                                                 for key, value in section_params.items()})
+section_box = probe.dbbox().transformed(pya.DTrans(pya.DTrans.R90))
+row_y = cell_bottom - 1.0 - section_box.height()
+rows = []
+for index in range(LINE_SECTIONS):
+    shapes = place("rhigh", section_params, -section_box.width() / 2, row_y, pya.DTrans.R90, "cell")
+    rows.append(sorted(shapes["Metal1"], key=lambda head: head.center().x))
+    row_y -= section_box.height() + 0.6
+for index in range(LINE_SECTIONS - 1):
+    end = 1 if index % 2 == 0 else 0
+    upper, lower = rows[index][end], rows[index + 1][end]
+    rect("Metal1", upper.left, lower.bottom, upper.right, upper.top)
+
+# VM end up to the feed bus on Metal2, across the rail at the axis
+vm_head = rows[0][0]
+x = vm_head.center().x
+via1_on_strip(x, vm_head.center().y, vertical=True)
+rect("Metal2", x - 0.15, vm_head.center().y - 0.15, x + 0.15, vb_var_y[1])
+rect("Metal2", x - 0.15, vb_var_y[0], 0.0, vb_var_y[1])
+last_joint = 1 if (LINE_SECTIONS - 2) % 2 == 0 else 0
+pin_head = rows[-1][1 - last_joint]
+label("Metal1", "VB_VAR", pin_head.center().x, pin_head.center().y)
 
 # Control pins out to the cell's edges: the band bits down the axis, TAILG to the left
 edge = top.dbbox()

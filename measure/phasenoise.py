@@ -1,8 +1,8 @@
-"""Phase-noise estimate from Leeson's equation and a .noise run."""
+"""Phase-noise estimate from Leeson's equation, the control line's noise and a .noise run."""
 
 import numpy as np
 
-from .waveform import MeasureError, check_count, check_finite, check_positive
+from .waveform import MeasureError, check_count, check_finite, check_positive, check_waveform
 
 BOLTZMANN = 1.380649e-23
 
@@ -88,3 +88,78 @@ def noise_factor(total_density, tank_density, squared=False):
     if total < tank * (1 - 1e-6):
         raise MeasureError(f"total noise {total:.4g} is below the tank's own {tank:.4g}")
     return max(1.0, total / tank)
+
+
+def _positive_array(name, values):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric: {values!r}") from None
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"{name} must be finite and positive, got {values}")
+    return values
+
+
+def _same_shape(values, *inputs):
+    if all(np.ndim(value) == 0 for value in inputs):
+        return float(values)
+    return values
+
+
+def control_dbc(offset, kvco, vctrl):
+    """Phase noise in dBc/Hz that noise on the varactor's control voltage makes.
+
+        L_ctrl(fm) = 20 log10( K_VCO v_ctrl(fm) / (sqrt(2) fm) )
+
+    ``kvco`` is in Hz/V at the output and ``vctrl`` in V/sqrt(Hz) at
+    ``offset`` Hz. Arrays of offsets and densities give a curve.
+    """
+    offset = _positive_array("offset", offset)
+    kvco = _positive_array("K_VCO", kvco)
+    vctrl = _positive_array("control noise density", vctrl)
+    try:
+        values = 20 * np.log10(kvco * vctrl / (np.sqrt(2) * offset))
+    except ValueError:
+        raise MeasureError(f"offsets {offset.shape} and densities {vctrl.shape} do not match") from None
+    return _same_shape(values, offset, kvco, vctrl)
+
+
+def total_dbc(*terms):
+    """Phase-noise terms in dBc/Hz added in power."""
+    if not terms:
+        raise MeasureError("no phase-noise terms to add")
+    arrays = []
+    for term in terms:
+        try:
+            array = np.asarray(term, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasureError(f"phase-noise term is not numeric: {term!r}") from None
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise MeasureError(f"phase-noise term must be finite, got {term!r}")
+        arrays.append(array)
+    try:
+        power = sum(10 ** (array / 10) for array in arrays)
+    except ValueError:
+        raise MeasureError("phase-noise terms do not match in shape") from None
+    return _same_shape(10 * np.log10(power), *terms)
+
+
+def density_at(frequency, density, offset):
+    """A noise density at ``offset``, interpolated in log-log between sweep points."""
+    frequency, density = check_waveform(frequency, density, minimum_points=2)
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise MeasureError("frequencies and densities must be positive")
+    offset = _positive_array("offset", offset)
+    if np.any(offset < frequency[0] * (1 - 1e-9)) or np.any(offset > frequency[-1] * (1 + 1e-9)):
+        raise MeasureError(f"offset {offset} Hz lies outside the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    values = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density)))
+    return _same_shape(values, offset)
+
+
+def worst_code(totals):
+    """The band code with the highest (worst) phase noise, and that figure, from {code: dBc/Hz}."""
+    if not totals:
+        raise MeasureError("no phase-noise figures to compare")
+    checked = {code: check_finite(f"phase noise of code {code}", value) for code, value in totals.items()}
+    code = max(checked, key=checked.get)
+    return code, checked[code]

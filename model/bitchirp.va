@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn);
+module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn, kvco);
     input vtune, b0, b1, b2;
-    output freq, phase, h1rej, pn;
-    electrical vtune, b0, b1, b2, freq, phase, h1rej, pn;
+    output freq, phase, h1rej, pn, kvco;
+    electrical vtune, b0, b1, b2, freq, phase, h1rej, pn, kvco;
     electrical cycles;
 
     // tank
@@ -59,6 +59,7 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn);
     parameter real tank_q = 10 from (0:inf);               // loaded Q
     parameter real noise_factor = 2.5 from [1:inf);
     parameter real flicker_corner = 12e6 from [0:inf);     // Hz
+    parameter real v_ctrl = 10e-9 from (0:inf);            // V/sqrt(Hz), one core's gates against VS at the offset
     parameter real offset = 1e6 from (0:inf);              // Hz
     parameter integer cores = 2 from [1:inf);
 
@@ -72,9 +73,9 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn);
 
     integer code, index;
     real c_bank, theta, weight, weights, v, c_ss, c_var, c_tank;
-    real f_tank, f_out, rate, hold;
+    real f_tank, f_out, rate, hold, gain;
     real h1_re, h1_im, h2_re, h2_im, h1, h2;
-    real power, l1;
+    real power, l1, leeson, control;
 
     analog begin
         // band code
@@ -114,6 +115,10 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn);
         f_out = 2 * f_tank;
         V(freq) <+ f_out / 1e9;
 
+        // K_VCO at the output
+        gain = ddx(f_out, V(vtune));
+        V(kvco) <+ gain / 1e9;
+
         // The operating point holds the phase at zero, because a bare
         // integrator has no DC solution. ngspice runs the transient's own
         // operating point with analysis("tran") set, so $abstime tells it apart.
@@ -139,6 +144,10 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn);
         l1 = 10 * log(2 * noise_factor * boltzmann * $temperature / power
             * (1 + pow(f_tank / (2 * tank_q * offset), 2))
             * (1 + flicker_corner / offset));
-        V(pn) <+ l1 + 20 * log(2) - 10 * log(cores);
+        leeson = l1 + 20 * log(2) - 10 * log(cores);
+
+        // control line, 20 log10(K_VCO v_ctrl / (sqrt(2) fm)), added in power
+        control = pow(gain * v_ctrl / (sqrt(2) * offset), 2);
+        V(pn) <+ 10 * log(pow(10, leeson / 10) + control);
     end
 endmodule

@@ -4,7 +4,7 @@ import pytest
 from benches.common import BenchError
 from benches.leakage import imbalance
 from benches.leakage_check import CheckError, figures, samples
-from benches.model import CV_SWEEP, fit_cv, kvco_spread, smooth_cv
+from benches.model import CV_SWEEP, control_deck, fit_cv, kvco_spread, smooth_cv
 
 KNOWN = (124e-15, -3.3e-15, 9.2e-15, 0.31, 0.067, 4e-15, 0.17, 0.12)
 NAMES = ("cv_base", "cv_slope", "cv_step1", "cv_mid1", "cv_width1", "cv_step2", "cv_mid2", "cv_width2")
@@ -57,6 +57,33 @@ def test_kvco_spread_needs_points_in_the_band():
     vtune = np.linspace(0.15, 0.95, 9)
     with pytest.raises(BenchError):
         kvco_spread(vtune, np.full(9, 25e9) + vtune)
+
+
+# control-line block run
+class DeckSetting:
+    vdd = 1.2
+    core_extracted = True
+
+    @staticmethod
+    def deck(title, body):
+        return body
+
+
+def instances(deck, model):
+    return [line.split() for line in deck.splitlines() if line.split() and line.split()[-1] == model]
+
+
+def test_control_deck_holds_both_cores_on_one_bias_block():
+    deck = control_deck(DeckSetting, 5, 1e6)
+    cores = instances(deck, "vco_core")
+    (bias,) = instances(deck, "bias")
+    assert len(cores) == 2
+    assert {core[3] for core in cores} == {"vtune"} and {core[4] for core in cores} == {bias[7]}
+    assert {core[8] for core in cores} == {bias[5], bias[6]}
+    assert "RVT vtune_source vtune 1k" in deck and "CVT vtune 0 1p" in deck
+    assert "VB0 b0 0 1.2" in deck and "VB1 b1 0 0.0" in deck and "VB2 b2 0 1.2" in deck
+    assert "BCTRL ctrl 0 v=(v(xca.x3_gp)+v(xca.x3_gn))/2-(v(xca.x3_vs))/1" in deck
+    assert "noise v(ctrl) VNOISEIN lin 3 1000000 1001000" in deck
 
 
 # tap imbalance

@@ -7,6 +7,7 @@ from benches.datasheet_plots import (
     main,
     phase_noise_curve,
     phase_noise_plot,
+    phase_noise_terms,
     selftest_plot,
     startup_plot,
     tuning_curves,
@@ -108,6 +109,8 @@ PRINTED = {
     "noise_factor": 2.5,
     "pair_leaf_flicker_corner_mhz": 0.3,
 }
+KVCO = 1.2e9
+SPECTRUM = np.logspace(4, 8, 21)
 
 
 def leeson_at_output(offset):
@@ -118,9 +121,40 @@ def leeson_at_output(offset):
     return 10 * np.log10(floor * shaping * flicker) + 10 * np.log10(4) - 10 * np.log10(2)
 
 
-def phase_noise_log(folder, printed):
+def control_density(offset):
+    """40 nV/sqrt(Hz) at 1 MHz, falling as 1/sqrt(f)."""
+    return 40e-9 * np.sqrt(1e6 / np.asarray(offset))
+
+
+def control_at_output(offset):
+    return 20 * np.log10(KVCO * control_density(offset) / (np.sqrt(2) * offset))
+
+
+def total_at_output(offset):
+    return 10 * np.log10(10 ** (leeson_at_output(offset) / 10) + 10 ** (control_at_output(offset) / 10))
+
+
+def bench_figures(code=7, **change):
+    figures = PRINTED | {
+        "pn_1mhz_dbc": total_at_output(1e6),
+        "pn_leeson_dbc": leeson_at_output(1e6),
+        "pn_ctrl_dbc": control_at_output(1e6),
+        "kvco_ghz_per_v": KVCO / 1e9,
+        "v_ctrl_nv": 40.0,
+        "pn_code": code,
+    }
+    return figures | change
+
+
+def phase_noise_log(folder, printed, spectrum_codes=(7,)):
     lines = ["bench started"] + [f"{name} = {value:.6g}" for name, value in printed.items()]
     (folder / "command.log").write_text("\n".join(lines) + "\n")
+    for code in spectrum_codes:
+        write_record(folder / f"control_{code}.txt", SPECTRUM, [control_density(SPECTRUM)])
+
+
+def test_control_term_known_answer():
+    assert control_at_output(1e6) == pytest.approx(-89.39, abs=0.01)
 
 
 def test_phase_noise_curve_follows_leeson():
@@ -129,29 +163,69 @@ def test_phase_noise_curve_follows_leeson():
     assert curve == pytest.approx([leeson_at_output(offset) for offset in offsets], abs=1e-6)
 
 
+def test_phase_noise_terms_add_in_power(tmp_path):
+    folder = run_folder(tmp_path)
+    phase_noise_log(folder, bench_figures())
+    offsets = np.array([1e4, 3e5, 1e6, 1e8])
+    leeson, control, total = phase_noise_terms(folder, bench_figures(), 27, offsets)
+    assert leeson == pytest.approx(leeson_at_output(offsets), abs=1e-6)
+    assert control == pytest.approx(control_at_output(offsets), abs=1e-6)
+    assert total == pytest.approx(total_at_output(offsets), abs=1e-6)
+
+
 def test_phase_noise_marks_the_printed_1mhz_figure(tmp_path):
     folder = run_folder(tmp_path)
-    expected = leeson_at_output(1e6)
-    phase_noise_log(folder, PRINTED | {"pn_1mhz_dbc": expected})
+    phase_noise_log(folder, bench_figures())
     output = tmp_path / "phase_noise.png"
     offset, marked = phase_noise_plot(folder, output)
     assert offset == 1e6
-    assert marked == pytest.approx(expected, abs=0.01)
+    assert marked == pytest.approx(total_at_output(1e6), abs=0.01)
+    assert marked > leeson_at_output(1e6) + 1
     assert_png(output)
 
 
-def test_phase_noise_that_the_curve_does_not_reproduce_fails(tmp_path):
+@pytest.mark.parametrize("name", ["pn_1mhz_dbc", "pn_leeson_dbc", "pn_ctrl_dbc"])
+def test_phase_noise_that_the_curve_does_not_reproduce_fails(tmp_path, name):
     folder = run_folder(tmp_path)
-    phase_noise_log(folder, PRINTED | {"pn_1mhz_dbc": leeson_at_output(1e6) + 3.01})
+    figures = bench_figures()
+    phase_noise_log(folder, figures | {name: figures[name] + 3.01})
     with pytest.raises(MeasureError, match="printed"):
+        phase_noise_plot(folder, tmp_path / "phase_noise.png")
+
+
+def test_phase_noise_with_swapped_terms_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    figures = bench_figures()
+    swapped = {"pn_leeson_dbc": figures["pn_ctrl_dbc"], "pn_ctrl_dbc": figures["pn_leeson_dbc"]}
+    phase_noise_log(folder, figures | swapped)
+    with pytest.raises(MeasureError, match="printed"):
+        phase_noise_plot(folder, tmp_path / "phase_noise.png")
+
+
+def test_phase_noise_reads_the_worse_codes_record(tmp_path):
+    folder = run_folder(tmp_path)
+    phase_noise_log(folder, bench_figures(code=0), spectrum_codes=(7,))
+    with pytest.raises(MeasureError, match="control_0"):
+        phase_noise_plot(folder, tmp_path / "phase_noise.png")
+    phase_noise_log(folder, bench_figures(code=3), spectrum_codes=(3,))
+    with pytest.raises(MeasureError, match="code"):
+        phase_noise_plot(folder, tmp_path / "phase_noise.png")
+
+
+def test_phase_noise_with_a_short_record_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    phase_noise_log(folder, bench_figures())
+    narrow = SPECTRUM[SPECTRUM <= 1e7]
+    write_record(folder / "control_7.txt", narrow, [control_density(narrow)])
+    with pytest.raises(MeasureError, match="outside"):
         phase_noise_plot(folder, tmp_path / "phase_noise.png")
 
 
 def test_phase_noise_without_a_figure_fails(tmp_path):
     folder = run_folder(tmp_path)
-    printed = dict(PRINTED)
+    printed = bench_figures()
     del printed["loaded_q"]
-    phase_noise_log(folder, printed | {"pn_1mhz_dbc": leeson_at_output(1e6)})
+    phase_noise_log(folder, printed)
     with pytest.raises(MeasureError, match="loaded_q"):
         phase_noise_plot(folder, tmp_path / "phase_noise.png")
 

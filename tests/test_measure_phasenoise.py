@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, coupled_cores, leeson_dbc, noise_factor, refer_to_harmonic
+from measure.phasenoise import control_dbc, density_at, total_dbc, worst_code
 
 REFERENCE = dict(
     offset=1e6,
@@ -89,3 +90,82 @@ def test_noise_factor():
 def test_noise_factor_rejects(total, tank):
     with pytest.raises(MeasureError):
         noise_factor(total, tank)
+
+
+# Control line
+
+def test_control_term_known_answer():
+    expected = 20 * math.log10(1.2e9 * 1e-8 / (math.sqrt(2) * 1e6))
+    assert expected == pytest.approx(-101.4, abs=0.05)
+    assert control_dbc(1e6, 1.2e9, 10e-9) == pytest.approx(expected, abs=1e-9)
+
+
+def test_control_term_scaling():
+    base = control_dbc(1e6, 1.2e9, 10e-9)
+    assert control_dbc(1e6, 1.2e9, 20e-9) - base == pytest.approx(6.02, abs=0.01)
+    assert control_dbc(1e6, 0.6e9, 10e-9) - base == pytest.approx(-6.02, abs=0.01)
+    assert control_dbc(10e6, 1.2e9, 10e-9) - base == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_control_term_over_offsets():
+    offsets = np.array([1e4, 1e6, 1e8])
+    curve = control_dbc(offsets, 1.2e9, np.array([100e-9, 10e-9, 1e-9]))
+    assert curve == pytest.approx([-41.4, -101.4, -161.4], abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "offset, kvco, vctrl",
+    [(0, 1.2e9, 1e-8), (-1e6, 1.2e9, 1e-8), (1e6, 0, 1e-8), (1e6, -1.2e9, 1e-8), (1e6, 1.2e9, 0),
+     (1e6, 1.2e9, -1e-8), (1e6, 1.2e9, np.nan), (np.nan, 1.2e9, 1e-8), (1e6, np.inf, 1e-8), (1e6, "fast", 1e-8),
+     ([1e5, 1e6], 1.2e9, [1e-8, 1e-8, 1e-8])],
+)
+def test_control_term_rejects(offset, kvco, vctrl):
+    with pytest.raises(MeasureError):
+        control_dbc(offset, kvco, vctrl)
+
+
+def test_total_adds_in_power():
+    assert total_dbc(-100.0, -100.0) == pytest.approx(-96.99, abs=0.01)
+    assert total_dbc(-95.0) == -95.0
+    assert total_dbc(-90.0, -110.0) == pytest.approx(-89.957, abs=1e-3)
+    assert total_dbc(-110.0, -90.0) == total_dbc(-90.0, -110.0)
+    assert total_dbc(np.array([-100.0, -90.0]), -100.0) == pytest.approx([-96.99, -89.59], abs=0.01)
+
+
+@pytest.mark.parametrize("terms", [(), (np.nan,), (-100.0, np.inf), ("x",), (-100.0, None)])
+def test_total_rejects(terms):
+    with pytest.raises(MeasureError):
+        total_dbc(*terms)
+
+
+def test_density_at_reads_a_power_law_exactly():
+    frequency = np.logspace(4, 8, 21)
+    density = 40e-9 * (1e6 / frequency) ** 0.5
+    assert density_at(frequency, density, 1e6) == pytest.approx(40e-9, rel=1e-12)
+    assert density_at(frequency, density, 2e6) == pytest.approx(40e-9 / math.sqrt(2), rel=1e-12)
+    assert density_at(frequency, density, [1e4, 1e8]) == pytest.approx([400e-9, 4e-9], rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "frequency, density, offset",
+    [
+        ([1e4, 1e5, 1e6], [3e-8, 2e-8, 1e-8], 2e6),
+        ([1e4, 1e5, 1e6], [3e-8, 2e-8, 1e-8], 5e3),
+        ([1e4, 1e5, 1e6], [3e-8, 0.0, 1e-8], 5e4),
+        ([1e4, 1e5, 1e6], [3e-8, np.nan, 1e-8], 5e4),
+        ([1e4, 1e6, 1e5], [3e-8, 2e-8, 1e-8], 5e4),
+        ([1e4, 1e5], [3e-8], 5e4),
+    ],
+)
+def test_density_at_rejects(frequency, density, offset):
+    with pytest.raises(MeasureError):
+        density_at(frequency, density, offset)
+
+
+def test_worst_code_in_either_order():
+    assert worst_code({0: -95.0, 7: -93.5}) == (7, -93.5)
+    assert worst_code({7: -95.0, 0: -93.5}) == (0, -93.5)
+    assert worst_code({0: -93.5, 7: -95.0}) == (0, -93.5)
+    for bad in ({}, {0: np.nan, 7: -95.0}, {0: "x"}):
+        with pytest.raises(MeasureError):
+            worst_code(bad)

@@ -8,6 +8,7 @@ from benches.chirp import linearity
 from benches.common import ROOT, BenchError
 from benches.model_va import PARAMETERS, band_code, chirp, evaluate, parameter_defaults, read_parameters
 from measure import coupled_cores, leeson_dbc, refer_to_harmonic
+from measure.phasenoise import control_dbc, total_dbc
 
 CASE = ROOT / "tests/cases/model_parameters_tt.txt"
 
@@ -126,25 +127,56 @@ def test_leak_with_phase_error(tmp_path, defaults):
     assert abs(leak_db(parameters, -0.2) - result) > 0.5
 
 
-# phase noise
+# K_VCO and phase noise
+
+def slope(parameters, code, vtune, step=1e-4):
+    return (expected_frequency(parameters, code, vtune + step) - expected_frequency(parameters, code, vtune - step)) / (
+        2 * step
+    )
+
+
+@pytest.mark.parametrize("swing", [0.0, 0.3])
+def test_kvco_is_the_slope_of_f_out(tmp_path, defaults, swing):
+    parameters = defaults | {"swing": swing, "points": 16}
+    for point in [(0, 0.3), (0, 0.55), (5, 0.8)]:
+        result = evaluate(tmp_path, parameters, [point])
+        assert result.kvco == pytest.approx(slope(parameters, *point), rel=1e-5)
+        assert result["kvco"] == result.kvco
+
+
+def expected_phase_noise(parameters, f_out, kvco, temperature):
+    single = leeson_dbc(
+        offset=parameters["offset"],
+        carrier=f_out / 2,
+        amplitude=parameters["amplitude"],
+        tank_resistance=parameters["tank_r"],
+        loaded_q=parameters["tank_q"],
+        noise_factor=parameters["noise_factor"],
+        temperature=temperature + 273.15,
+        flicker_corner=parameters["flicker_corner"],
+    )
+    leeson = coupled_cores(refer_to_harmonic(single), int(parameters["cores"]))
+    return leeson, control_dbc(parameters["offset"], kvco, parameters["v_ctrl"])
+
 
 @pytest.mark.parametrize("temperature", [27.0, 105.0])
-def test_phase_noise_is_leeson(tmp_path, defaults, temperature):
+def test_phase_noise_is_leeson_plus_the_control_line(tmp_path, defaults, temperature):
     point = (2, 0.4)
     result = evaluate(tmp_path, defaults, [point], temperature=temperature)
-    f_tank = result.frequencies[point] / 2
-    single = leeson_dbc(
-        offset=defaults["offset"],
-        carrier=f_tank,
-        amplitude=defaults["amplitude"],
-        tank_resistance=defaults["tank_r"],
-        loaded_q=defaults["tank_q"],
-        noise_factor=defaults["noise_factor"],
-        temperature=temperature + 273.15,
-        flicker_corner=defaults["flicker_corner"],
-    )
-    expected = coupled_cores(refer_to_harmonic(single), int(defaults["cores"]))
-    assert result.pn_dbc == pytest.approx(expected, abs=1e-6)
+    f_out = result.frequencies[point]
+    leeson, control = expected_phase_noise(defaults, f_out, slope(defaults, *point), temperature)
+    assert result.pn_dbc == pytest.approx(total_dbc(leeson, control), abs=1e-4)
+
+    # the control term alone, once it dominates, moves 6.02 dB for twice the noise
+    loud = [evaluate(tmp_path, defaults | {"v_ctrl": v_ctrl}, [point], temperature).pn_dbc for v_ctrl in (1e-6, 2e-6)]
+    assert loud[1] - loud[0] == pytest.approx(6.02, abs=0.01)
+    assert loud[0] == pytest.approx(control + 40, abs=0.01)
+
+
+@pytest.mark.parametrize("v_ctrl", [0.0, -1e-9])
+def test_control_noise_must_be_positive(tmp_path, defaults, v_ctrl):
+    with pytest.raises(BenchError):
+        evaluate(tmp_path, defaults | {"v_ctrl": v_ctrl}, [(0, 0.55)])
 
 
 # phase

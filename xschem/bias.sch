@@ -98,29 +98,31 @@ C {lab_pin.sym} 950 -160 0 0 {name=l_MN9_g sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 990 -130 0 1 {name=l_MN9_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 990 -160 0 1 {name=l_MN9_b sig_type=std_logic lab=VSS}
 T {Varactor bias} -600 100 0 0 0.25 0.25 {}
-T {VB_VAR = Vgs + 0.55 V. The diode has the varactor's L, so the C-V centre
-stays near VTUNE 0.55 V. At 1.08 V the source runs out of headroom
-and VB_VAR sits just under VDD, moving the centre by under 0.1 V.} -600 140 0 0 0.15 0.15 {}
+T {VB_VAR = Vgs + 0.26 V. The diode has the varactor's L, so VB_VAR tracks
+the threshold. The offset sits 0.3 V below the C-V centre that a small
+signal would want, because the gates swing about 0.7 V and their peak
+must stay within 1.5 V of VTUNE 0.15 V. The tuning stays centred,
+because the swing averages the C-V curve.} -600 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 280 0 0 {name=MP7 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 250 0 1 {name=l_MP7_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 280 0 0 {name=l_MP7_g sig_type=std_logic lab=PREF}
-C {lab_pin.sym} -540 310 0 1 {name=l_MP7_d sig_type=std_logic lab=VB_VAR}
+C {lab_pin.sym} -540 310 0 1 {name=l_MP7_d sig_type=std_logic lab=VBG}
 C {lab_pin.sym} -540 280 0 1 {name=l_MP7_b sig_type=std_logic lab=VDD}
 T {20 uA} -500 270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 420 0 0 {name=MN10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -540 390 0 1 {name=l_MN10_d sig_type=std_logic lab=VB_VAR}
-C {lab_pin.sym} -580 420 0 0 {name=l_MN10_g sig_type=std_logic lab=VB_VAR}
+C {lab_pin.sym} -540 390 0 1 {name=l_MN10_d sig_type=std_logic lab=VBG}
+C {lab_pin.sym} -580 420 0 0 {name=l_MN10_g sig_type=std_logic lab=VBG}
 C {lab_pin.sym} -540 450 0 1 {name=l_MN10_s sig_type=std_logic lab=NR}
 C {lab_pin.sym} -540 420 0 1 {name=l_MN10_b sig_type=std_logic lab=VSS}
 T {threshold replica} -500 410 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -560 540 0 0 {name=R1 w=0.5e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -560 540 0 0 {name=R1 w=0.5e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -560 510 0 0 {name=l_R1_p sig_type=std_logic lab=NR}
 C {lab_pin.sym} -560 570 0 0 {name=l_R1_m sig_type=std_logic lab=VSS}
-T {0.55 V at 20 uA} -530 530 0 0 0.15 0.15 {}
+T {0.26 V at 20 uA} -530 530 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -360 420 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} -360 390 0 0 {name=l_C2_p sig_type=std_logic lab=VB_VAR}
+C {lab_pin.sym} -360 390 0 0 {name=l_C2_p sig_type=std_logic lab=VBG}
 C {lab_pin.sym} -360 450 0 0 {name=l_C2_m sig_type=std_logic lab=VSS}
-T {3.9 pF: keeps supply noise off the varactors} -330 410 0 0 0.15 0.15 {}
+T {1.9 pF on the generator} -330 410 0 0 0.15 0.15 {}
 T {Buffer and detector bias} 100 100 0 0 0.25 0.25 {}
 T {VB_BUF stays on. EN_RF turns the buffer off at its cascode gate,
 so the buffer's gates never need to recharge. EN_RF here only
@@ -181,3 +183,40 @@ C {opin.sym} 1200 -90 0 0 {name=p8 lab=VB_BUF}
 C {opin.sym} 1200 -60 0 0 {name=p9 lab=VB_DET}
 C {iopin.sym} 1200 -30 0 0 {name=p10 lab=VDD}
 C {iopin.sym} 1200 0 0 0 {name=p11 lab=VSS}
+T {VB_VAR filter} -600 640 0 0 0.25 0.25 {}
+T {1 Mohm in ten rhigh sections and 5.4 pF: a corner near 30 kHz, so the
+generator's flicker noise stays off the gates at the offset. The line's
+own noise reaches the gates only through the cores' feed lines.} -600 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} -560 800 0 0 {name=R2 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -560 770 0 0 {name=l_R2_p sig_type=std_logic lab=VBG}
+C {lab_pin.sym} -560 830 0 0 {name=l_R2_m sig_type=std_logic lab=VBF1}
+C {sg13g2_pr/rhigh.sym} -480 800 0 0 {name=R3 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -480 770 0 0 {name=l_R3_p sig_type=std_logic lab=VBF1}
+C {lab_pin.sym} -480 830 0 0 {name=l_R3_m sig_type=std_logic lab=VBF2}
+C {sg13g2_pr/rhigh.sym} -400 800 0 0 {name=R4 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 770 0 0 {name=l_R4_p sig_type=std_logic lab=VBF2}
+C {lab_pin.sym} -400 830 0 0 {name=l_R4_m sig_type=std_logic lab=VBF3}
+C {sg13g2_pr/rhigh.sym} -320 800 0 0 {name=R5 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -320 770 0 0 {name=l_R5_p sig_type=std_logic lab=VBF3}
+C {lab_pin.sym} -320 830 0 0 {name=l_R5_m sig_type=std_logic lab=VBF4}
+C {sg13g2_pr/rhigh.sym} -240 800 0 0 {name=R6 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -240 770 0 0 {name=l_R6_p sig_type=std_logic lab=VBF4}
+C {lab_pin.sym} -240 830 0 0 {name=l_R6_m sig_type=std_logic lab=VBF5}
+C {sg13g2_pr/rhigh.sym} -160 800 0 0 {name=R7 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 770 0 0 {name=l_R7_p sig_type=std_logic lab=VBF5}
+C {lab_pin.sym} -160 830 0 0 {name=l_R7_m sig_type=std_logic lab=VBF6}
+C {sg13g2_pr/rhigh.sym} -80 800 0 0 {name=R8 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -80 770 0 0 {name=l_R8_p sig_type=std_logic lab=VBF6}
+C {lab_pin.sym} -80 830 0 0 {name=l_R8_m sig_type=std_logic lab=VBF7}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R9 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l_R9_p sig_type=std_logic lab=VBF7}
+C {lab_pin.sym} 0 830 0 0 {name=l_R9_m sig_type=std_logic lab=VBF8}
+C {sg13g2_pr/rhigh.sym} 80 800 0 0 {name=R10 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 770 0 0 {name=l_R10_p sig_type=std_logic lab=VBF8}
+C {lab_pin.sym} 80 830 0 0 {name=l_R10_m sig_type=std_logic lab=VBF9}
+C {sg13g2_pr/rhigh.sym} 160 800 0 0 {name=R11 w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 770 0 0 {name=l_R11_p sig_type=std_logic lab=VBF9}
+C {lab_pin.sym} 160 830 0 0 {name=l_R11_m sig_type=std_logic lab=VB_VAR}
+C {sg13g2_pr/cap_cmim.sym} 280 800 0 0 {name=C3 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l_C3_p sig_type=std_logic lab=VB_VAR}
+C {lab_pin.sym} 280 830 0 0 {name=l_C3_m sig_type=std_logic lab=VSS}

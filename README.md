@@ -42,29 +42,30 @@ it says so while any block is a schematic.
 
 | Row | Figure | Limit | Worst | Corners | Source | Made by |
 |---|---|---|---|---|---|---|
-| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.034 GHz | tt | extracted core | `signoff run`, bench main |
-| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.034 to 24.177 GHz | all four | extracted core | `signoff run`, bench main |
-| output_power | main.p_out_dbm | at least -18 dBm | -15.42 dBm (slow_hot), -8.50 at tt | all four | extracted core | `signoff run`, bench main |
-| fundamental_rejection | main.h1_rej_db | at least 30 dB | 63.7 dB (slow_hot) | all four | extracted core | `signoff run`, bench main |
+| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.091 GHz | tt | extracted core | `signoff run`, bench main |
+| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.059 to 24.175 GHz | all four | extracted core | `signoff run`, bench main |
+| output_power | main.p_out_dbm | at least -18 dBm | -15.18 dBm (slow_hot), -8.61 at tt | all four | extracted core | `signoff run`, bench main |
+| fundamental_rejection | main.h1_rej_db | at least 30 dB | 59.6 dB (slow_hot) | all four | extracted core | `signoff run`, bench main |
 | supply_power | main.p_supply_mw | at most 30 mW | 14.3 mW | tt | extracted core | `signoff run`, bench main |
-| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.691 GHz (fast_hot) | all four | extracted core | `signoff run`, bench tuning |
-| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.493 GHz (slow_hot) | all four | extracted core | `signoff run`, bench tuning |
-| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.25 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
-| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.24 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
-| startup_both | startup.t80_both_ns | at most 20 ns | 1.73 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
-| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0022 deg (slow_hot) | all four | extracted core | `signoff run`, bench startup |
-| margin_core_a | margin.ratio_a | at least 2 | 2.40 (slow_hot, sample 33) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| margin_core_b | margin.ratio_b | at least 2 | 2.40 (slow_hot, sample 13) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| margin_both | margin.ratio_both | at least 2 | 4.66 (slow_hot, sample 33) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.637 GHz (slow_cold) | all four | extracted core | `signoff run`, bench tuning |
+| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.498 GHz (fast_hot) | all four | extracted core | `signoff run`, bench tuning |
+| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.31 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.31 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| startup_both | startup.t80_both_ns | at most 20 ns | 1.76 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0022 deg (fast_hot) | all four | extracted core | `signoff run`, bench startup |
+| margin_core_a | margin.ratio_a | at least 2 | 2.37 (slow_hot, sample 23) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_core_b | margin.ratio_b | at least 2 | 2.36 (slow_hot, sample 18) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_both | margin.ratio_both | at least 2 | 4.60 (slow_hot, sample 18) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
 | core_margin | core_margin.ratio | at least 2 | 2.47 (slow_hot), 3.19 at slow_cold | slow_cold, slow_hot | extracted core | `signoff run signoff/vco_core.toml` |
-| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -95.5 dBc/Hz (slow_hot), an estimate from .noise and Leeson's equation | all four | extracted core | `signoff run`, bench phasenoise |
+| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -94.69 dBc/Hz (slow_hot, code 7): Leeson's term -95.21 and the control line's -104.14 added in power, the worse of codes 0 and 7, an estimate from .noise | all four | extracted core | `signoff run`, bench phasenoise |
 | selftest_bits | selftest.bits_wrong | 0 | 0 | all four | extracted core | `signoff run`, bench selftest |
+| detector_settling | detector.settle_ns | at most 15 ns | 8.21 ns (slow_cold) | all four | schematic detector, comparator and bias | `signoff run`, bench detector |
 | sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
-| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | 46.8 dB (slow_cold, sample 40) | slow_cold, slow_hot, 40 samples | model fed by the extracted cores | `signoff run`, bench leakage |
-| model_frequency | model.freq_err_pct | at most 0.3 % | 0.155 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
-| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 15.7 % (slow_hot) | all four | model | `signoff run`, bench model |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | -95.0 dBc/Hz (slow_hot), missed at slow_hot and fast_hot, gates nothing | all four | model | `signoff run`, bench model |
+| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | 45.7 dB (slow_cold, sample 12) | slow_cold, slow_hot, 40 samples | model fed by the extracted cores | `signoff run`, bench leakage |
+| model_frequency | model.freq_err_pct | at most 0.3 % | 0.156 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
+| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 15.1 % (slow_hot) | all four | model | `signoff run`, bench model |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | -94.5 dBc/Hz (fast_hot) with the control line, missed at tt, slow_hot and fast_hot, gates nothing | all four | model | `signoff run`, bench model |
 | sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 2.67 ns (slow, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
 | sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.125 ns (fast, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
 | sequencer_routing | seq_flow.route_violations | 0 | 0 | once | routed sequencer | `signoff run`, bench seq_flow |
@@ -74,20 +75,25 @@ Both configurations end in SIGNOFF PASS. The datasheet
 conditions and every figure at each corner with its source, and its plots.
 
 The drawn core has no DRC error in the kit's deck, matches its schematic in
-LVS, and covers 5385 um2. The chosen band codes are 3 at tt and slow_cold, 4
-at slow_hot and 2 at fast_hot, each covering the band with at least 143 MHz to
-spare at either end. The model of the VCO (model/bitchirp.va) takes its
-parameters at each corner from block runs of one extracted core, the
-transformer and the pair leaf, and one fixed capacitance from the whole
-circuit at 0.55 V. Its phase-noise estimate (-96.2 dBc/Hz at tt) sits beside
-the transistors' (-96.8 dBc/Hz) in the datasheet. Five faults are planted in
-copies of the project and each is caught: core B's tail switch on EN_A
-(22.93 ns against 20), core A's B0 on VTUNE (0.403 % against 0.3 at
-fast_hot), core B's varactor bias on VTUNE (0.873 %), a strobe one cycle
-early in the sequencer (108 failures), and in vco_core's configuration a
+LVS, and covers 9250 um2, of which the two 4.7 Mohm gate feed lines below
+the core take about a third. The chosen band codes are 2 at tt, slow_cold
+and fast_hot and 3 at slow_hot (1 to 5 at the five crossings), each covering
+the band with at least 148 MHz to spare at either end. The varactors' gates
+are fed from a filtered VB_VAR through a line of twenty rhigh sections in
+each core, so the noise on their control voltage stays at 5.2 to
+7.7 nV/sqrt(Hz) at 1 MHz, and their oxide sees at most 1.41 V. The model of
+the VCO (model/bitchirp.va) takes its parameters at each corner from block
+runs of one extracted core, the transformer, the pair leaf and both cores on
+the bias block, and one fixed capacitance from the whole circuit at 0.55 V.
+Its phase-noise estimate (-95.6 dBc/Hz at tt) sits beside the transistors'
+(-96.1 dBc/Hz) in the datasheet, both with the control line's term. Six
+faults are planted in copies of the project and each is caught: core B's
+tail switch on EN_A (startup_core_b_typical), core A's B0 on VTUNE and core
+B's varactor bias on VTUNE (model_frequency_fast_hot), a detector bleed
+device four times too long (detector_settling_typical), a strobe one cycle
+early in the sequencer (sequencer_bench), and in vco_core's configuration a
 pair gate drawn to its own drain (LVS). Figures that miss a target of the
-architecture, and the fault that the design tolerates, are listed with their
-reasons in `signoff/pending`.
+architecture are listed with their reasons in `signoff/pending`.
 
 ## Set-up
 
@@ -119,12 +125,14 @@ Longer runs are make targets outside CI, and their results are recorded in
 doc/: the peak detector and comparator over 40 mismatch samples at slow_hot,
 each block's shortest bench at the five crossed corners, a 20 us chirp
 through the model, the leakage model against longer transients of its
-widest samples, and the datasheet's plots:
+widest samples, the macro at slow_hot with the transformer's even-mode Q
+lowered to 15, and the datasheet's plots:
 
     make detector-mismatch
     make crossed
     make chirp
     make leakage-check
+    make even-mode-q
     make datasheet-plots spectrum-png layout-png flow-png
 
 ## Layout of the repository
@@ -137,7 +145,7 @@ widest samples, and the datasheet's plots:
 | rtl/ | selftest_seq.sv |
 | model/ | the VCO's Verilog-A model and its build and chirp rules |
 | flow/ | the sequencer's stock OpenROAD flow script, its constraints and its picture |
-| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, model, leakage, seq_bench, seq_flow, core_margin, and the detector, crossed-corner, chirp and leakage-check targets), the band search and the datasheet's plots |
+| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, detector, model, leakage, seq_bench, seq_flow, core_margin, and the detector-mismatch, crossed-corner, chirp, leakage-check and even-mode-Q targets), the band search and the datasheet's plots |
 | measure/ | waveform measurements used by the benches |
 | tb/seq/ | the sequencer's Verilator bench and Icarus reset test |
 | signoff/ | the configurations of the macro and the drawn core, the locked limits' copies and the pending list |
