@@ -200,8 +200,9 @@ will, and the item is on the pending list.
        The fault wires core A's B0 to VTUNE on its instance line in the top
        level, which the block runs do not see.
      - the faults check: tests/faults/bank_bit_on_vtune.patch fails
-       model_frequency_fast_hot with 0.403 % (0.325 % at tt), and core B's
-       varactor bias on VTUNE with 0.873 %, against 0.3 %.
+       model_frequency_slow_cold with 0.358 % against 0.3 % (0.181 % at tt,
+       0.281 % at slow_hot, 0.206 % at fast_hot on the core with the quiet
+       varactor bias), and core B's varactor bias on VTUNE with 0.891 %.
    * - 20
      - The model's phase-noise estimate left out the pair's flicker corner,
        worth about 11 dB at 1 MHz, so it printed about -106 dBc/Hz against

@@ -89,7 +89,7 @@ Its phase-noise estimate (-95.6 dBc/Hz at tt) sits beside the transistors'
 (-96.1 dBc/Hz) in the datasheet, both with the control line's term. Six
 faults are planted in copies of the project and each is caught: core B's
 tail switch on EN_A (startup_core_b_typical), core A's B0 on VTUNE and core
-B's varactor bias on VTUNE (model_frequency_fast_hot), a detector bleed
+B's varactor bias on VTUNE (model_frequency_slow_cold), a detector bleed
 device four times too long (detector_settling_typical), a strobe one cycle
 early in the sequencer (sequencer_bench), and in vco_core's configuration a
 pair gate drawn to its own drain (LVS). Figures that miss a target of the
