@@ -471,3 +471,21 @@ there. A patched copy gave 0.181 % at tt, 0.281 % at slow_hot and 0.358 % at
 slow_cold, where the switch turns on later in the sweep, so the project's row
 for the two instance-line faults now sits at slow_cold. Neither the model
 nor the design was changed for the fault.
+
+CI at 221 CPU minutes
+---------------------
+
+With the quiet varactor bias, the second phase-noise code and the detector
+bench, `.ci/run` on a fresh clone with an empty HOME (8 cores, nothing else
+running) took 221.2 CPU minutes of all its processes and 34.3 minutes of
+wall time, against the 200 CPU minutes and 30 minutes of the budget. The
+benches' own simulator time was 203.5 minutes: self-test 67.0 (52 before),
+margin 33.4 (21), tuning 24.5 (17 to 21), main 23.2 (18 to 20), model 17.6
+(12 to 16), phasenoise 11.6 (2), startup 10.2, leakage 9.5, detector 3.2.
+Most of the growth is the larger matrix of the two gate feed lines, which
+KLU recovers only in part, and the phase-noise bench's second code and its
+K_VCO runs. Not yet done, and the next levers: Leeson's f0 and amplitude
+from the K_VCO runs instead of two noise-started transients (about 5 CPU
+minutes), ten bent rhigh sections per line in place of twenty straight ones
+(about a tenth of every whole-macro transient), and a self-test that starts
+closer to its first state.
