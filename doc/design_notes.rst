@@ -480,7 +480,7 @@ bench, `.ci/run` on a fresh clone with an empty HOME (8 cores, nothing else
 running) took 221.2 CPU minutes of all its processes and 34.3 minutes of
 wall time, against the 200 CPU minutes and 30 minutes of the budget. The
 benches' own simulator time was 203.5 minutes: self-test 67.0 (52 before),
-margin 33.4 (21), tuning 24.5 (17 to 21), main 23.2 (18 to 20), model 17.6
+margin 33.4 (21 to 25), tuning 24.5 (17 to 21), main 23.2 (18 to 20), model 17.6
 (12 to 16), phasenoise 11.6 (2), startup 10.2, leakage 9.5, detector 3.2.
 Most of the growth is the larger matrix of the two gate feed lines, which
 KLU recovers only in part, and the phase-noise bench's second code and its
