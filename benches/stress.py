@@ -54,12 +54,12 @@ def saved_nodes(setting, prefix):
     return sorted(nodes)
 
 
-def largest_terminal_voltage(setting, record, prefix):
-    """Largest |V(i) - V(j)| over every device's terminal pairs and the whole record."""
+def largest_terminal_voltage(setting, record, prefix, devices=tuple(CORE_DEVICES)):
+    """Largest |V(i) - V(j)| over the terminal pairs of ``devices`` and the whole record."""
     worst = 0.0
     for core in ("a", "b"):
         nodes = core_nodes(setting, prefix, core)
-        for terminals in CORE_DEVICES.values():
+        for terminals in (CORE_DEVICES[device] for device in devices):
             for first, second in itertools.combinations(terminals, 2):
                 a = record[nodes[first]] if nodes[first] != "0" else 0.0
                 b = record[nodes[second]] if nodes[second] != "0" else 0.0
@@ -81,10 +81,4 @@ def varactor_nodes(setting, prefix):
 
 def varactor_voltage(setting, record, prefix):
     """Largest |V(gate) - V(VS)| of either core's varactor halves over the whole record."""
-    worst = 0.0
-    for core in ("a", "b"):
-        nodes = core_nodes(setting, prefix, core)
-        for device in VARACTORS:
-            drain, gate = CORE_DEVICES[device]
-            worst = max(worst, float(np.max(np.abs(np.asarray(record[nodes[gate]]) - record[nodes[drain]]))))
-    return worst
+    return largest_terminal_voltage(setting, record, prefix, VARACTORS)
