@@ -30,7 +30,8 @@ install:
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The whole check that CI runs. Bench CPU times are appended by the benches.
+# The whole check that CI runs. The benches append their simulators' CPU
+# time to build/cpu_seconds.txt, which .ci/run reports against the CPU table.
 check: install
 	rm -rf build
 	$(MAKE) all
@@ -38,8 +39,6 @@ check: install
 	$(MAKE) signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@echo "== simulator CPU seconds by bench"
-	@$(PYTHON) -m benches.cpu_report build/cpu_seconds.txt
 
 signoff: all
 	@for config in $(CONFIGS); do \

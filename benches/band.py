@@ -1,7 +1,7 @@
 """Band search: settled frequencies of each code at three tuning voltages, and the choice."""
 
 from measure.band import BAND_CENTRE, CODES, choose_band
-from measure.spectrum import harmonic_amplitude, mean_frequency
+from measure.spectrum import harmonic_amplitude, mean_frequency, trapezoidal_frequency
 
 from .circuit import ANALOG, TANKS, band_inputs, checked, logic_input, sources, tran
 from .common import BenchError
@@ -10,6 +10,11 @@ from .stress import varactor_nodes, varactor_voltage
 POINTS = (0.15, 0.55, 0.95)
 SETTLE = 3.5e-9
 WINDOW = 1e-9
+
+# The trapezoidal rule runs a 12 GHz tank 0.19 % slow at a 2 ps step. That
+# error is taken out of every settled frequency (trapezoidal_frequency), which
+# leaves the figure nearer the step-converged one than a 1 ps run without it.
+STEP = 2e-12
 WORKERS = 3
 
 # codes that set the bank's slope
@@ -28,7 +33,7 @@ def band_deck(setting, code, vtune, name):
     body += logic_input("strobe", 0, vdd)
     body += ANALOG + "\n"
     body += "".join(f"IKICK{index} {positive} {negative} {KICK}\n" for index, (positive, negative) in enumerate(TANKS))
-    body += tran(SETTLE)
+    body += tran(SETTLE, STEP)
     gates = " ".join(f"v({node})" for node in varactor_nodes(setting, "xana"))
     body += f"""
 .save v(xana.tpa) v(xana.tna) {gates}
@@ -60,7 +65,7 @@ def settled_tank(setting, code, vtune, prefix="band"):
     start = SETTLE - WINDOW
     frequency = checked(mean_frequency, record.time, record["tank"], start, SETTLE)
     amplitude = checked(harmonic_amplitude, record.time, record["tank"], frequency, start, SETTLE)
-    return 2 * frequency, amplitude
+    return 2 * checked(trapezoidal_frequency, record.time, frequency, start, SETTLE), amplitude
 
 
 def varactor_oxide(setting, code, vtune, prefix="band"):

@@ -82,14 +82,45 @@ RLOAD rfout 0 50
 """
 
 
+# A kit buffer (sg13g2_buf_1) holding a level, seen from its output: an AC
+# run of the cell at tt reads 1.7 kohm high and 0.97 kohm low, with about
+# 1.7 fF, flat to 12 GHz within 7 %.
+HOLD_OHM = {1: 1700, 0: 970}
+HOLD_FARAD = 1.7e-15
+
+
 def logic_input(node, level_or_pwl, vdd):
-    """A digital input driven from a 100 ohm source through a kit buffer, as from on-chip logic."""
-    value = level_or_pwl if isinstance(level_or_pwl, str) else f"{level_or_pwl * vdd}"
+    """A digital input as on-chip logic drives it.
+
+    An input with edges (a PWL string) goes through a kit buffer fed from a
+    100 ohm source, so its edges are the cell's own. An input held at 0 or 1
+    is a source behind the buffer's output resistance and capacitance, which
+    loads the macro alike without the buffer's four transistors.
+    """
+    if isinstance(level_or_pwl, str):
+        return (
+            f"V{node} {node}_source 0 {level_or_pwl}\n"
+            f"R{node} {node}_source {node}_drive 100\n"
+            f"X{node} {node} {node}_drive vdd 0 sg13g2_buf_1\n"
+        )
+    level = held_level(level_or_pwl)
     return (
-        f"V{node} {node}_source 0 {value}\n"
-        f"R{node} {node}_source {node}_drive 100\n"
-        f"X{node} {node} {node}_drive vdd 0 sg13g2_buf_1\n"
+        f"V{node} {node}_source 0 {level * vdd}\n"
+        f"R{node} {node}_source {node} {HOLD_OHM[level]}\n"
+        f"C{node} {node} 0 {HOLD_FARAD}\n"
     )
+
+
+def held_level(level):
+    if level not in (0, 1):
+        raise BenchError(f"a held logic input is 0 or 1, got {level!r}")
+    return int(level)
+
+
+def set_input(node, level, vdd):
+    """Control lines that move a held input to ``level``, with the buffer's resistance at that level."""
+    level = held_level(level)
+    return [f"alter v{node} dc = {level * vdd}", f"alter r{node} = {HOLD_OHM[level]}"]
 
 
 def band_inputs(code, vdd, names=("b0", "b1", "b2")):
@@ -99,8 +130,8 @@ def band_inputs(code, vdd, names=("b0", "b1", "b2")):
 def pins(vdd, code, enable=True, test=False):
     """Pins of the whole macro: a 200 MHz clock, reset, EN and TEST released at 0.2 ns, and the band.
 
-    The reset and input synchronisers pass EN to the tails about 20.5 ns
-    later, and a rising TEST starts core A's state about as late.
+    The input synchronisers pass EN to the tails at the third clock edge,
+    about 10.5 ns later, and a rising TEST starts core A's state as late.
     """
     level = {True: vdd, False: 0}
     lines = [

@@ -78,7 +78,13 @@ class Setting:
         return times.children_user + times.children_system
 
     def _write_spiceinit(self):
-        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=12"]
+        # ngspice drops trtol from 7 to 1 for the whole circuit once a deck
+        # holds an XSPICE device, such as the sequencer's bridges, and the
+        # self-test then steps at 1.5 ps where the error control alone would
+        # take 4.5 ps. xtrtol keeps the default of every other deck. After a
+        # clock corner the first steps are near 1e-21 s, which only 16
+        # printed digits keep apart at 13 ns.
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=15", "set xtrtol=7"]
         for name in OSDI:
             path = self.kit / "libs.tech/ngspice/osdi" / name
             if not path.is_file():

@@ -6,7 +6,7 @@ fed from the 50 uA reference, so the operating point is the macro's. The margin
 is read as in the macro's margin bench, from the same AC runs and formula.
 """
 
-from .circuit import band_inputs, logic_input, sources
+from .circuit import band_inputs, logic_input, set_input, sources
 from .common import ROOT, BenchError, main, report
 from .margin import CODES, SWEEP, TUNING, admittance, admittance_lines, margin_ratio
 
@@ -44,11 +44,11 @@ def deck_body(vdd):
     runs = []
     for code in CODES:
         for bit in range(3):
-            lines.append(f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}")
+            lines += set_input(f"b{bit}", (code >> bit) & 1, vdd)
         for vtune in TUNING:
             lines.append(f"alter vvt dc = {vtune}")
             for tails in ("off", "on"):
-                lines.append(f"alter ven_a dc = {vdd if tails == 'on' else 0}")
+                lines += set_input("en_a", int(tails == "on"), vdd)
                 name = f"y_{code}_{round(vtune * 100)}_{tails}"
                 lines += admittance_lines(name, TANK, SWEEP_DOWN)
                 runs.append((code, vtune, tails, name))

@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure.spectrum import harmonic_amplitude, mean_frequency
-from measure.waveform import MeasureError, check_finite, check_positive, check_waveform, time_window
+from measure.waveform import MeasureError, check_finite, check_positive, check_waveform, level_before, time_window
 
 from .circuit import ANALOG, band_inputs, checked, logic_input, noise_density, noise_sources, sources, tran
 from .common import BenchError, main, report
@@ -61,20 +61,6 @@ def rising_edges(time, value, level):
 
 def falling_edges(time, value, level):
     return rising_edges(time, -np.asarray(value, dtype=float), -level)
-
-
-def level_before(time, value, moment, period, periods=4):
-    """Time average of ``value`` over whole periods that end at ``moment``.
-
-    The hold node carries ripple at the tank frequency, so its level is the
-    mean over whole periods rather than one point.
-    """
-    time, value = check_waveform(time, value)
-    moment = check_finite("moment", moment)
-    span = check_positive("period", period) * periods
-    start, stop = time_window(time, moment - span, moment)
-    grid = np.linspace(start, stop, 64 * periods + 1)
-    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
 def half_swing(time, value, start, stop):

@@ -8,7 +8,7 @@ The compiled model then sums the taps through the buffer.
 
 import numpy as np
 
-from measure.spectrum import mean_frequency, phasor, rejection_db
+from measure.spectrum import mean_frequency, phasor, rejection_db, trapezoidal_frequency
 
 from .circuit import IREF, checked, tran
 from .common import BenchError, main, report, values
@@ -23,6 +23,11 @@ SETTLE = 2.5e-9
 WINDOW = 1e-9
 KICK = "pwl(0 0 10p 20u 20p 0)"
 NAMES = ("tpa", "tna", "tpb", "tnb", "cta", "ctb", "rfout")
+
+# The figure is a ratio of harmonics that the taps and the tanks share, so
+# the trapezoidal rule's 0.19 % frequency error at 2 ps cancels in it. Only the
+# buffer's AC gain is read at a frequency, the corrected one.
+STEP = 2e-12
 
 
 def tank_block(setting):
@@ -76,7 +81,7 @@ CW7 out 0 10f
 
 
 def deck(setting):
-    body = tank_block(setting) + tran(SETTLE)
+    body = tank_block(setting) + tran(SETTLE, STEP)
     saved = " ".join(f"v({node})" for node in NAMES)
     body += f"""
 .save {saved}
@@ -135,8 +140,9 @@ def bench(setting):
     record = setting.waves("leakage_taps", list(NAMES))
     start = SETTLE - WINDOW
     frequency, amplitude, parameters = imbalance(record.time, record, start, SETTLE)
+    corrected = checked(trapezoidal_frequency, record.time, frequency, start, SETTLE)
 
-    gains = values(setting.run("leakage_gain", gain_deck(setting, frequency)), ["gain_f1", "gain_f2"])
+    gains = values(setting.run("leakage_gain", gain_deck(setting, corrected)), ["gain_f1", "gain_f2"])
     parameters.update(gains)
 
     # The tank's terms stay at the model's defaults: they set frequency and
@@ -152,7 +158,7 @@ def bench(setting):
         tap_imbalance_b_pct=eps[1] * 100,
         phi_ab_deg=np.degrees(parameters["phi_ab"]),
         tank_amplitude_v=amplitude,
-        f0_ghz=frequency / 1e9,
+        f0_ghz=corrected / 1e9,
         buffer_gain_f1=gains["gain_f1"],
         buffer_gain_f2=gains["gain_f2"],
         cpu_s=setting.cpu_seconds,

@@ -27,7 +27,7 @@ TANKS = WHOLE_TANKS
 TAPS = [f"{PREFIX}.cta", f"{PREFIX}.ctb"]
 # vectors of main.txt, in the order they are written
 RECORD = ["tank", "rfout", "supply", *TAPS]
-STOP = 34e-9
+STOP = 24e-9
 WINDOW = 3e-9
 
 

@@ -12,7 +12,7 @@ each give the passive admittance of all three states.
 
 import numpy as np
 
-from .circuit import ANALOG, TANKS, band_inputs, logic_input, pair_leaf, pair_leaf_bias, sources
+from .circuit import ANALOG, TANKS, band_inputs, core_net, logic_input, pair_leaf, set_input, sources
 from .common import BenchError, main, report, values
 
 CODES = (0, 7)
@@ -59,13 +59,15 @@ def passive_admittance(driven_a, driven_b):
     return {state: (frequency, value.real, value.imag) for state, value in admittance.items()}
 
 
-def device_lines(setting, label):
-    """gm and gds of a pair device from a block run of the pair leaf, biased
-    at core A's tank and tail voltages of the present operating point."""
+def device_lines(label):
+    """gm and gds of a pair device of the pair leaf at the last operating point.
+
+    The leaf's drain and source follow core A's tank and tail through
+    controlled sources, so the operating point of the AC run just made
+    biases it, and ngspice keeps that point's device figures after the run.
+    """
     device = "@n.xleaf.xm1.nsg13_lv_nmos"
     return [
-        *pair_leaf_bias(setting, f"_{label}"),
-        "op",
         f"let gm_{label} = {device}[gm]",
         f"let gds_{label} = {device}[gds]",
         f"echo RESULT gm_{label} $&gm_{label}",
@@ -80,26 +82,22 @@ def deck_body(setting):
         body += logic_input(node, level, vdd)
     body += ANALOG + "\n"
 
-    # Every run solves a new operating point, which plain Newton never
-    # finds here, so it goes straight to gmin stepping.
-    body += ".options noopiter\n"
-
     # drive currents flow into the positive tank node
     body += "IDRIVEA xana.tna xana.tpa dc 0 ac 0\nIDRIVEB xana.tnb xana.tpb dc 0 ac 0\n"
     body += pair_leaf() + "XLEAF leaf_drain leaf_drain leaf_source 0 pair_leaf\n"
-    body += "VLEAFD leaf_drain 0 dc 0\nVLEAFS leaf_source 0 dc 0\n"
+    body += f"ELEAFD leaf_drain 0 xana.tpa 0 1\nELEAFS leaf_source 0 xana.xca.{core_net(setting, 'tail')} 0 1\n"
 
     lines = []
     runs = []
     for code in CODES:
         for bit in range(3):
-            lines.append(f"alter vb{bit} dc = {vdd * ((code >> bit) & 1)}")
+            lines += set_input(f"b{bit}", (code >> bit) & 1, vdd)
         for vtune in TUNING:
             lines.append(f"alter vvt dc = {vtune}")
             label = f"{code}_{round(vtune * 100)}"
 
             # tails off, each tank driven alone
-            lines += ["alter ven_a dc = 0", "alter ven_b dc = 0"]
+            lines += set_input("en_a", 0, vdd) + set_input("en_b", 0, vdd)
             for driven, (drive_a, drive_b) in (("a", (1, 0)), ("b", (0, 1))):
                 lines.append(f"alter @idrivea[acmag] = {drive_a}")
                 lines.append(f"alter @idriveb[acmag] = {drive_b}")
@@ -109,13 +107,12 @@ def deck_body(setting):
             for state, (drive_a, drive_b) in STATES.items():
                 lines.append(f"alter @idrivea[acmag] = {drive_a}")
                 lines.append(f"alter @idriveb[acmag] = {drive_b}")
-                lines.append(f"alter ven_a dc = {vdd * drive_a}")
-                lines.append(f"alter ven_b dc = {vdd * drive_b}")
+                lines += set_input("en_a", drive_a, vdd) + set_input("en_b", drive_b, vdd)
                 name = f"y_{label}_{state}_on"
                 lines += admittance_lines(name, TANKS[1] if state == "b" else TANKS[0])
                 runs.append((code, vtune, state, name))
                 if state == "a" and vtune in (TUNING[0], TUNING[-1]):
-                    lines += device_lines(setting, label)
+                    lines += device_lines(label)
     body += ".control\n" + "\n".join(lines) + "\n.endc\n"
     return body, runs
 

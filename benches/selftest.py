@@ -10,6 +10,7 @@ is at least half of what the healthy run has in that state.
 import numpy as np
 
 from measure.startup import envelope
+from measure.waveform import level_before
 
 from .circuit import WHOLE, WHOLE_ANALOG, WHOLE_TANKS, checked, noise_density, noise_sources, pins, sources, tran
 from .common import BenchError, main, report
@@ -19,7 +20,7 @@ TANKS = WHOLE_TANKS
 PERIOD = 5e-9
 STATE = 8 * PERIOD
 STROBE = 7 * PERIOD
-STOP = 160e-9
+STOP = 150e-9
 STATES = ("a", "b", "both")
 RECORD = ("tank", "detector", "en_a", "en_b", "strobe", "so", "so_valid", "done")
 
@@ -28,9 +29,12 @@ RECORD = ("tank", "detector", "en_a", "en_b", "strobe", "so", "so_valid", "done"
 # would choose.
 CODE = 7
 
-# Only the envelope is read. The step is left to the error control, which
-# holds it near 1.5 ps while a core runs and lets it grow in between.
+# Only the envelope and the detector's mean are read. The step is left to
+# the error control, which holds it near 4.5 ps while a core runs and lets it
+# grow in between.
 STEP = 10e-12
+# near band code 7, for the envelope's cycles and the detector's mean
+TANK_FREQUENCY = 12.06e9
 
 
 def sequence_deck(setting, code, density, name, dead_b):
@@ -68,7 +72,12 @@ def rising_edges(time, value, level):
 
 
 def read_sequence(record, vdd):
-    """State start times, the shifted-out bits, and per state the tank amplitude and OUT - REF at the strobe."""
+    """The shifted-out bits, and per state the tank amplitude and OUT - REF before the strobe.
+
+    OUT - REF carries some 15 mV of ripple at the tank frequency, so it is
+    read as its mean over the four tank periods before the strobe, not at the
+    strobe's instant.
+    """
     time = record.time
     starts = rising_edges(time, record["en_a"], vdd / 2)
     if starts.size == 0:
@@ -92,14 +101,15 @@ def read_sequence(record, vdd):
     if np.interp(valid[0] + 3.5 * PERIOD, time, record["done"]) < vdd / 2:
         raise BenchError("DONE is not high after the three bits")
 
-    centres, amplitudes = checked(envelope, time, record["tank"], frequency=12.06e9, start=first)
+    centres, amplitudes = checked(envelope, time, record["tank"], frequency=TANK_FREQUENCY, start=first)
     states = {}
     for index, state in enumerate(STATES):
         strobe = strobes[index]
         near = (centres > strobe - 2e-9) & (centres <= strobe)
         if not near.any():
             raise BenchError(f"no tank cycles before strobe {index + 1}")
-        states[state] = (float(amplitudes[near].mean()), float(np.interp(strobe, time, record["detector"])))
+        level = checked(level_before, time, record["detector"], strobe, 1 / TANK_FREQUENCY)
+        states[state] = (float(amplitudes[near].mean()), level)
     return bits, states
 
 

@@ -8,6 +8,8 @@ import itertools
 
 import numpy as np
 
+from measure.waveform import vertex
+
 from .circuit import core_net
 
 # drain, gate and source of each MOS device of a core: ports in capitals,
@@ -63,8 +65,14 @@ def largest_terminal_voltage(setting, record, prefix, devices=tuple(CORE_DEVICES
             for first, second in itertools.combinations(terminals, 2):
                 a = record[nodes[first]] if nodes[first] != "0" else 0.0
                 b = record[nodes[second]] if nodes[second] != "0" else 0.0
-                worst = max(worst, float(np.max(np.abs(np.asarray(a) - b))))
+                worst = max(worst, peak(record.time, np.abs(np.asarray(a) - b)))
     return worst
+
+
+def peak(time, value):
+    """Largest value of a record, between samples where it peaks between them."""
+    value = np.broadcast_to(np.asarray(value, dtype=float), np.shape(time))
+    return vertex(time, value, int(np.argmax(value)))
 
 
 VARACTORS = ("varactor_p", "varactor_n")

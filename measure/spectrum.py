@@ -90,6 +90,37 @@ def mean_frequency(
     return result
 
 
+def trapezoidal_frequency(time, frequency, start=None, stop=None):
+    """The frequency that a trapezoidal-rule record running at ``frequency`` stands for.
+
+    One trapezoidal step h turns a lossless resonator of angular frequency w
+    by 2 atan(w h / 2) instead of w h, so a simulated tank runs slow by about
+    (w h)^2 / 12, which is 0.05 % at 1 ps and 0.19 % at 2 ps at 12 GHz. We
+    solve sum(2 atan(w h_i / 2)) = 2 pi frequency T over the record's own
+    steps in the window, so the record must hold every accepted time point.
+    """
+    time, _ = check_waveform(time, time)
+    frequency = check_positive("frequency", frequency)
+    start, stop = time_window(time, start, stop)
+    inside = time[(time >= start) & (time <= stop)]
+    steps = np.diff(inside)
+    if steps.size < 2:
+        raise MeasureError("window holds fewer than three time points")
+    if steps.max() * frequency > 0.25:
+        raise MeasureError(f"a step of {steps.max():.3g} s is over a quarter period at {frequency:.6g} Hz")
+
+    turned = 2 * np.pi * frequency * steps.sum()
+    angular = 2 * np.pi * frequency
+    for _ in range(50):
+        error = np.sum(2 * np.arctan(angular * steps / 2)) - turned
+        slope = np.sum(steps / (1 + (angular * steps / 2) ** 2))
+        change = error / slope
+        angular -= change
+        if abs(change) < 1e-12 * angular:
+            return float(angular / (2 * np.pi))
+    raise MeasureError("the trapezoidal frequency correction did not converge")
+
+
 def dominant_frequency(time, value, start=None, stop=None, minimum_amplitude=MINIMUM_AMPLITUDE):
     """Frequency of the largest spectral line, DC excluded.
 

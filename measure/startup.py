@@ -3,7 +3,7 @@
 import numpy as np
 
 from .spectrum import mean_frequency
-from .waveform import MeasureError, check_finite, check_positive, check_waveform, time_window
+from .waveform import MeasureError, check_finite, check_positive, check_waveform, time_window, vertex
 
 
 def envelope(time, value, reference=None, frequency=None, start=None):
@@ -11,7 +11,7 @@ def envelope(time, value, reference=None, frequency=None, start=None):
 
     The record from ``start`` is cut into consecutive intervals of one period
     and each gives half its peak-to-peak value, stamped at the interval
-    centre. Half peak-to-peak ignores a slowly moving common mode. Pass the
+    centre. Each peak is taken between samples (waveform.vertex). Half peak-to-peak ignores a slowly moving common mode. Pass the
     other node of a differential pair as ``reference``. Without a given
     frequency it is measured over the last half of the record, where the
     oscillation is expected to have settled.
@@ -32,10 +32,13 @@ def envelope(time, value, reference=None, frequency=None, start=None):
     centres = start + period * (np.arange(count) + 0.5)
     amplitudes = np.empty(count)
     for index in range(count):
-        cycle = value[edges[index] : edges[index + 1]]
+        first = edges[index]
+        cycle = value[first : edges[index + 1]]
         if cycle.size < 2:
             raise MeasureError("time step is too coarse to resolve single cycles")
-        amplitudes[index] = (cycle.max() - cycle.min()) / 2
+        top = vertex(time, value, first + int(np.argmax(cycle)))
+        bottom = -vertex(time, -value, first + int(np.argmin(cycle)))
+        amplitudes[index] = (top - bottom) / 2
     return centres, amplitudes
 
 

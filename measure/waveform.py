@@ -36,7 +36,7 @@ def read_wrdata(path, names=None, single_scale=False):
     otherwise names are taken from ``names`` or default to v1, v2 and so on.
 
     ngspice prints 8 significant digits by default, which can merge close
-    time points in long transients. Benches should ``set numdgt=12`` before
+    time points in long transients. Benches should ``set numdgt=15`` before
     ``wrdata``, because a repeated time point is rejected here.
     """
     try:
@@ -215,3 +215,40 @@ def resample_uniform(time, value, start, stop, points):
     points = check_count("points", points)
     grid = start + (stop - start) * np.arange(points) / points
     return grid, np.interp(grid, time, value)
+
+
+def vertex(time, value, index):
+    """Sample ``index`` of a local maximum, raised to the vertex of the parabola
+    through it and its two neighbours.
+
+    A 12 GHz swing sampled every 2 ps can peak 0.3 % above its largest sample,
+    and every 4.5 ps 1.2 %. A sample that is not above both neighbours, or one
+    at either end, is returned as it is.
+    """
+    top = float(value[index])
+    if index <= 0 or index >= len(value) - 1:
+        return top
+    t0, t1, t2 = (float(time[index + step]) for step in (-1, 0, 1))
+    v0, v2 = float(value[index - 1]), float(value[index + 1])
+    if v0 > top or v2 > top:
+        return top
+    left, right = (top - v0) / (t1 - t0), (v2 - top) / (t2 - t1)
+    curvature = (right - left) / (t2 - t0)
+    if not curvature < 0:
+        return top
+    moment = (t0 + t1) / 2 - left / (2 * curvature)
+    return top + left * (moment - t1) + curvature * (moment - t0) * (moment - t1)
+
+
+def level_before(time, value, moment, period, periods=4):
+    """Time average of ``value`` over whole periods that end at ``moment``.
+
+    The hold node carries ripple at the tank frequency, so its level is the
+    mean over whole periods rather than one point.
+    """
+    time, value = check_waveform(time, value)
+    moment = check_finite("moment", moment)
+    span = check_positive("period", period) * periods
+    start, stop = time_window(time, moment - span, moment)
+    grid = np.linspace(start, stop, 64 * periods + 1)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))

@@ -42,9 +42,12 @@ module selftest_seq (
         else
             {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
-    // Input synchronisers
-    always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n) begin
+    // Input synchronisers. They are cleared by the pin's reset rather than the
+    // synchronised one, so they fill while the reset synchroniser releases and
+    // EN or TEST acts two clocks after reset instead of four. The sequence
+    // logic below still leaves reset on a clock edge.
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
             {test_last, test_sync, test_meta} <= 3'b000;
             {en_sync, en_meta} <= 2'b00;
         end else begin

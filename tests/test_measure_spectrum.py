@@ -12,6 +12,7 @@ from measure import (
     rejection_db,
     wrap_degrees,
 )
+from measure.spectrum import trapezoidal_frequency
 
 F0 = 12e9
 
@@ -248,3 +249,40 @@ def test_mode_phase_error_rejects():
         mode_phase_error(time, first, second[:-1], F0)
     with pytest.raises(MeasureError):
         mode_phase_error(time, first, np.zeros_like(first), F0)
+
+
+def test_trapezoidal_frequency_uniform_step():
+    # one step of h turns the tank by 2 atan(w h / 2), so w = (2 / h) tan(w_num h / 2)
+    time = np.arange(0, 1e-9 + 1e-15, 2e-12)
+    assert trapezoidal_frequency(time, 12.019375e9) == pytest.approx(12.0422771e9, rel=1e-8)
+
+
+def test_trapezoidal_frequency_grows_with_the_step():
+    one = trapezoidal_frequency(np.arange(0, 1e-9 + 1e-15, 1e-12), 12e9) - 12e9
+    two = trapezoidal_frequency(np.arange(0, 1e-9 + 1e-15, 2e-12), 12e9) - 12e9
+    # (w h)^2 / 12: 0.047 % at 1 ps and four times that at 2 ps
+    assert one / 12e9 == pytest.approx((2 * np.pi * 12e9 * 1e-12) ** 2 / 12, rel=0.01)
+    assert two / one == pytest.approx(4, rel=0.01)
+
+
+def test_trapezoidal_frequency_reads_the_window_only():
+    fine = np.linspace(0, 0.5e-9, 1001)[:-1]
+    coarse = np.arange(0.5e-9, 1e-9 + 1e-15, 2e-12)
+    time = np.concatenate([fine, coarse])
+    assert trapezoidal_frequency(time, 12e9, coarse[0], coarse[-1]) == pytest.approx(
+        trapezoidal_frequency(coarse, 12e9), rel=1e-12
+    )
+
+
+@pytest.mark.parametrize(
+    "time, frequency",
+    [
+        (np.arange(0, 1e-9, 30e-12), 12e9),
+        (np.arange(0, 1e-9, 1e-12), -12e9),
+        (np.arange(0, 1e-9, 1e-12), float("nan")),
+        (np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12]), 12e9),
+    ],
+)
+def test_trapezoidal_frequency_rejects(time, frequency):
+    with pytest.raises(MeasureError):
+        trapezoidal_frequency(time, frequency)

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, check_waveform, mean_frequency, read_wrdata, resample_uniform
+from measure.waveform import vertex
 
 
 def write(path, rows, header=None):
@@ -190,3 +191,19 @@ def test_resample_uniform():
 def test_check_waveform_rejects(time, value):
     with pytest.raises(MeasureError):
         check_waveform(time, value)
+
+
+def test_vertex_between_samples():
+    # a peak midway between samples 2 ps apart, 0.3 % above both
+    time = np.arange(0, 80e-12, 2e-12)
+    value = 0.75 * np.cos(2 * np.pi * 12.05e9 * (time - 41e-12))
+    index = int(np.argmax(value))
+    assert value[index] < 0.75 * (1 - 2e-3)
+    assert vertex(time, value, index) == pytest.approx(0.75, rel=5e-5)
+
+
+@pytest.mark.parametrize("index", [0, 2, 4])
+def test_vertex_keeps_a_sample_that_is_no_inner_maximum(index):
+    time = np.arange(5) * 1e-12
+    value = np.array([0.5, 0.1, 0.3, 0.4, 0.2])
+    assert vertex(time, value, index) == value[index]

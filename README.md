@@ -115,9 +115,13 @@ prints the main bench's figures and writes the output spectrum to
 Run the tests, which CI runs through `.ci/run`. This installs the Python
 packages, builds the netlists, the sequencer and the drawn core with its
 extraction, runs pytest, runs `signoff run` on each configuration in
-`signoff/`, and prints the pending list and each bench's simulator CPU time.
-`.ci/run` then prints the CPU minutes of every process that it started, the
-faults included:
+`signoff/`, and prints the pending list. `.ci/run` then prints the CPU
+minutes of every process that it started, the faults included, and each
+bench's simulator CPU minutes beside its line of the CPU table. The budget
+lines are those of the CPU table in the architecture (section
+Verification), kept in `benches/cpu_report.py`: 200 CPU minutes in all and
+30 minutes of wall time on 8 cores. A bench over its line is marked `over`
+there and listed in `signoff/pending`:
 
     make check
 
