@@ -27,10 +27,10 @@ KICK = "pwl(0 0 10p 20u 20p 0)"
 
 def band_deck(setting, code, vtune, name):
     vdd = setting.vdd
-    body = sources(vdd, vtune) + band_inputs(code, vdd)
+    body = sources(vdd, vtune) + band_inputs(code, setting)
     for node in ("en_a", "en_b", "en_rf"):
-        body += logic_input(node, 1, vdd)
-    body += logic_input("strobe", 0, vdd)
+        body += logic_input(node, 1, setting)
+    body += logic_input("strobe", 0, setting)
     body += ANALOG + "\n"
     body += "".join(f"IKICK{index} {positive} {negative} {KICK}\n" for index, (positive, negative) in enumerate(TANKS))
     body += tran(SETTLE, STEP)

@@ -82,20 +82,59 @@ RLOAD rfout 0 50
 """
 
 
-# A kit buffer (sg13g2_buf_1) holding a level, seen from its output: an AC
-# run of the cell at tt reads 1.7 kohm high and 0.97 kohm low, with about
-# 1.7 fF, flat to 12 GHz within 7 %.
-HOLD_OHM = {1: 1700, 0: 970}
-HOLD_FARAD = 1.7e-15
+# frequency at which the held buffer's output is read, the tanks'
+HOLD_FREQUENCY = 12e9
 
 
-def logic_input(node, level_or_pwl, vdd):
+def held_drive(setting):
+    """Output resistance and capacitance of a kit buffer (sg13g2_buf_1) holding
+    1 and 0, as {level: (ohm, farad)}, from an AC run of the cell at the corner.
+
+    The run is made once for each bench run and kept on ``setting``. At tt
+    it reads 1.7 kohm high and 0.97 kohm low, about 1.7 fF, flat to 12 GHz
+    within 7 %.
+    """
+    found = getattr(setting, "held", None)
+    if found is None:
+        vdd = setting.vdd
+        body = f"""
+VDD vdd 0 {vdd}
+VHIGH in_high 0 {vdd}
+VLOW in_low 0 0
+XHIGH out_high in_high vdd 0 sg13g2_buf_1
+XLOW out_low in_low vdd 0 sg13g2_buf_1
+IHIGH 0 out_high dc 0 ac 1
+ILOW 0 out_low dc 0 ac 1
+.control
+ac lin 3 {HOLD_FREQUENCY:.9g} {HOLD_FREQUENCY * 1.001:.9g}
+let yhigh = 1 / v(out_high)[0]
+let ylow = 1 / v(out_low)[0]
+let r1 = 1 / real(yhigh)
+let c1 = imag(yhigh) / (2 * pi * {HOLD_FREQUENCY:.9g})
+let r0 = 1 / real(ylow)
+let c0 = imag(ylow) / (2 * pi * {HOLD_FREQUENCY:.9g})
+echo RESULT r1 $&r1
+echo RESULT c1 $&c1
+echo RESULT r0 $&r0
+echo RESULT c0 $&c0
+.endc
+"""
+        read = values(setting.run("held_drive", setting.deck("kit buffer holding a level", body)), ["r1", "c1", "r0", "c0"])
+        found = {level: (read[f"r{level}"], read[f"c{level}"]) for level in (0, 1)}
+        if not all(ohm > 0 and farad > 0 for ohm, farad in found.values()):
+            raise BenchError(f"kit buffer output reads {found}")
+        setting.held = found
+    return found
+
+
+def logic_input(node, level_or_pwl, setting):
     """A digital input as on-chip logic drives it.
 
     An input with edges (a PWL string) goes through a kit buffer fed from a
     100 ohm source, so its edges are the cell's own. An input held at 0 or 1
-    is a source behind the buffer's output resistance and capacitance, which
-    loads the macro alike without the buffer's four transistors.
+    is a source behind the buffer's output resistance and capacitance at the
+    corner, which loads the macro alike without the buffer's four
+    transistors.
     """
     if isinstance(level_or_pwl, str):
         return (
@@ -104,10 +143,11 @@ def logic_input(node, level_or_pwl, vdd):
             f"X{node} {node} {node}_drive vdd 0 sg13g2_buf_1\n"
         )
     level = held_level(level_or_pwl)
+    ohm, farad = held_drive(setting)[level]
     return (
-        f"V{node} {node}_source 0 {level * vdd}\n"
-        f"R{node} {node}_source {node} {HOLD_OHM[level]}\n"
-        f"C{node} {node} 0 {HOLD_FARAD}\n"
+        f"V{node} {node}_source 0 {level * setting.vdd}\n"
+        f"R{node} {node}_source {node} {ohm:.6g}\n"
+        f"C{node} {node} 0 {farad:.6g}\n"
     )
 
 
@@ -117,14 +157,14 @@ def held_level(level):
     return int(level)
 
 
-def set_input(node, level, vdd):
+def set_input(node, level, setting):
     """Control lines that move a held input to ``level``, with the buffer's resistance at that level."""
     level = held_level(level)
-    return [f"alter v{node} dc = {level * vdd}", f"alter r{node} = {HOLD_OHM[level]}"]
+    return [f"alter v{node} dc = {level * setting.vdd}", f"alter r{node} = {held_drive(setting)[level][0]:.6g}"]
 
 
-def band_inputs(code, vdd, names=("b0", "b1", "b2")):
-    return "".join(logic_input(name, (code >> bit) & 1, vdd) for bit, name in enumerate(names))
+def band_inputs(code, setting, names=("b0", "b1", "b2")):
+    return "".join(logic_input(name, (code >> bit) & 1, setting) for bit, name in enumerate(names))
 
 
 def pins(vdd, code, enable=True, test=False):
@@ -181,9 +221,9 @@ def noise_density(setting, code=3, vtune=0.55):
     The tails are off, so the tank is passive and its noise is the loss's own.
     The current density is the tank's noise voltage over its impedance.
     """
-    body = sources(setting.vdd, vtune) + band_inputs(code, setting.vdd)
-    body += logic_input("en_a", 0, setting.vdd) + logic_input("en_b", 0, setting.vdd)
-    body += logic_input("en_rf", 1, setting.vdd) + logic_input("strobe", 0, setting.vdd)
+    body = sources(setting.vdd, vtune) + band_inputs(code, setting)
+    body += logic_input("en_a", 0, setting) + logic_input("en_b", 0, setting)
+    body += logic_input("en_rf", 1, setting) + logic_input("strobe", 0, setting)
     body += ANALOG + "\nIPROBE xana.tpa xana.tna dc 0 ac 1\nVNOISEIN noise_in 0 dc 0 ac 1\nRNOISEIN noise_in 0 1k\n"
     body += """
 .control

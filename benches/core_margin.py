@@ -33,22 +33,23 @@ IDRIVE tna tpa dc 0 ac 1
 """
 
 
-def deck_body(vdd):
+def deck_body(setting):
+    vdd = setting.vdd
     # the shared sources also bring the threshold and the 50 ohm load, which stay unused here
-    body = f".include {BIAS}\n" + sources(vdd, TUNING[0]) + band_inputs(0, vdd)
+    body = f".include {BIAS}\n" + sources(vdd, TUNING[0]) + band_inputs(0, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1)):
-        body += logic_input(node, level, vdd)
+        body += logic_input(node, level, setting)
     body += FIXTURE + ".options noopiter\n"
 
     lines = []
     runs = []
     for code in CODES:
         for bit in range(3):
-            lines += set_input(f"b{bit}", (code >> bit) & 1, vdd)
+            lines += set_input(f"b{bit}", (code >> bit) & 1, setting)
         for vtune in TUNING:
             lines.append(f"alter vvt dc = {vtune}")
             for tails in ("off", "on"):
-                lines += set_input("en_a", int(tails == "on"), vdd)
+                lines += set_input("en_a", int(tails == "on"), setting)
                 name = f"y_{code}_{round(vtune * 100)}_{tails}"
                 lines += admittance_lines(name, TANK, SWEEP_DOWN)
                 runs.append((code, vtune, tails, name))
@@ -58,7 +59,7 @@ def deck_body(vdd):
 def bench(setting):
     if not BIAS.is_file():
         raise BenchError(f"{BIAS} is missing, run make netlists")
-    body, runs = deck_body(setting.vdd)
+    body, runs = deck_body(setting)
     setting.run("core_margin", setting.deck("core margin, one drawn core", body))
     loaded = {(code, vtune, tails): admittance(setting, name) for code, vtune, tails, name in runs}
 

@@ -120,7 +120,8 @@ def slowest(times):
     return name, times[name]
 
 
-def circuit(vdd, frequency):
+def circuit(setting, frequency):
+    vdd = setting.vdd
     levels = [SMALL, 0.0, LARGE, 0.0]
     lines = [
         f"VDD vdd 0 {vdd}",
@@ -128,8 +129,8 @@ def circuit(vdd, frequency):
         "RIREF vdd iref 1meg",
         f"VVTH vth_source 0 {vdd / 2 + THRESHOLD}",
         "RVTH vth_source vth 1k",
-        logic_input("en_a", 0, vdd) + logic_input("en_b", 0, vdd) + logic_input("en_rf", 1, vdd),
-        logic_input("strobe", strobe_pwl(vdd, count=len(STEPS), start=START), vdd),
+        logic_input("en_a", 0, setting) + logic_input("en_b", 0, setting) + logic_input("en_rf", 1, setting),
+        logic_input("strobe", strobe_pwl(vdd, count=len(STEPS), start=START), setting),
         "XBIAS iref en_a en_b en_rf tailg_a tailg_b vb_var vb_buf vb_det vdd 0 bias",
         *(f"CW{index} {node} 0 2f" for index, node in zip(range(10, 15), ("tailg_a", "tailg_b", "vb_var", "vb_buf", "vb_det"))),
         "",
@@ -174,7 +175,7 @@ def bench(setting):
     if setting.corner not in FREQUENCY:
         raise BenchError(f"no tank frequency recorded for corner {setting.corner}")
     frequency = FREQUENCY[setting.corner] * 1e9
-    deck = setting.deck("peak detector settling", circuit(setting.vdd, frequency) + control(frequency))
+    deck = setting.deck("peak detector settling", circuit(setting, frequency) + control(frequency))
     scale = checked(check_positive, "drive scale", values(setting.run("steps", deck), ["drive_scale"])["drive_scale"])
     found = step_settling(setting.waves("steps", ["detector", "strobe"]), setting.vdd, frequency)
 

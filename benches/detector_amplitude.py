@@ -99,11 +99,11 @@ def state_amplitudes(record, vdd):
 def sequence_deck(setting, density, name, dead_b):
     """The analog macro driven through the three states, as the sequencer drives it."""
     vdd = setting.vdd
-    body = sources(vdd, VTUNE) + band_inputs(CODE, vdd)
-    body += logic_input("en_a", staircase([vdd * a for a, _ in STATES.values()]), vdd)
-    body += logic_input("en_b", staircase([vdd * b for _, b in STATES.values()]), vdd)
-    body += logic_input("en_rf", staircase([vdd] * len(STATES)), vdd)
-    body += logic_input("strobe", strobe_pwl(vdd), vdd)
+    body = sources(vdd, VTUNE) + band_inputs(CODE, setting)
+    body += logic_input("en_a", staircase([vdd * a for a, _ in STATES.values()]), setting)
+    body += logic_input("en_b", staircase([vdd * b for _, b in STATES.values()]), setting)
+    body += logic_input("en_rf", staircase([vdd] * len(STATES)), setting)
+    body += logic_input("strobe", strobe_pwl(vdd), setting)
     body += ANALOG + "\n" + noise_sources(setting, density)
     if dead_b:
         body += "RDEAD xana.tailg_b 0 1\n"

@@ -34,9 +34,9 @@ WINDOW = 3e-9
 def common_mode(setting, code, vtune):
     """Peak of the centre-tap impedance (both taps driven in phase), tails off."""
     vdd = setting.vdd
-    body = sources(vdd, vtune) + band_inputs(code, vdd)
+    body = sources(vdd, vtune) + band_inputs(code, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
-        body += logic_input(node, level, vdd)
+        body += logic_input(node, level, setting)
     body += ANALOG + "\nICMA 0 xana.cta dc 0 ac 1\nICMB 0 xana.ctb dc 0 ac 1\n"
     name = f"cm_{code}_{round(vtune * 100)}"
     body += f"""

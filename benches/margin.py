@@ -77,9 +77,9 @@ def device_lines(label):
 
 def deck_body(setting):
     vdd = setting.vdd
-    body = sources(vdd, TUNING[0]) + band_inputs(0, vdd)
+    body = sources(vdd, TUNING[0]) + band_inputs(0, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
-        body += logic_input(node, level, vdd)
+        body += logic_input(node, level, setting)
     body += ANALOG + "\n"
 
     # drive currents flow into the positive tank node
@@ -91,13 +91,13 @@ def deck_body(setting):
     runs = []
     for code in CODES:
         for bit in range(3):
-            lines += set_input(f"b{bit}", (code >> bit) & 1, vdd)
+            lines += set_input(f"b{bit}", (code >> bit) & 1, setting)
         for vtune in TUNING:
             lines.append(f"alter vvt dc = {vtune}")
             label = f"{code}_{round(vtune * 100)}"
 
             # tails off, each tank driven alone
-            lines += set_input("en_a", 0, vdd) + set_input("en_b", 0, vdd)
+            lines += set_input("en_a", 0, setting) + set_input("en_b", 0, setting)
             for driven, (drive_a, drive_b) in (("a", (1, 0)), ("b", (0, 1))):
                 lines.append(f"alter @idrivea[acmag] = {drive_a}")
                 lines.append(f"alter @idriveb[acmag] = {drive_b}")
@@ -107,7 +107,7 @@ def deck_body(setting):
             for state, (drive_a, drive_b) in STATES.items():
                 lines.append(f"alter @idrivea[acmag] = {drive_a}")
                 lines.append(f"alter @idriveb[acmag] = {drive_b}")
-                lines += set_input("en_a", drive_a, vdd) + set_input("en_b", drive_b, vdd)
+                lines += set_input("en_a", drive_a, setting) + set_input("en_b", drive_b, setting)
                 name = f"y_{label}_{state}_on"
                 lines += admittance_lines(name, TANKS[1] if state == "b" else TANKS[0])
                 runs.append((code, vtune, state, name))
