@@ -1,7 +1,8 @@
 # Datasheet figures: start-up, phase noise and self-test at the typical corner,
 # the band codes through the model at the four corners and the model's chirp,
-# from the benches' records on the extracted core. About 35 CPU minutes, most
-# of it the self-test and the model at four corners. The output spectrum,
+# from the benches' records on the extracted core. About 20 CPU minutes by the
+# CI run's figures for the same benches, most of it the self-test and the
+# model at four corners. The output spectrum,
 # the drawn core and the routed sequencer have targets of their own
 # (spectrum-png, layout-png, flow-png).
 

@@ -78,7 +78,8 @@ Pins
      - band code, 0 (least bank capacitance, highest frequency) to 7
    * - EN
      - CMOS in
-     - enables both cores and the buffer in normal operation
+     - enables both cores and the buffer in normal operation, from the third
+       rising CLK edge after it changes or after RST_N is released
    * - CLK
      - CMOS in
      - 200 MHz sequencer clock
@@ -88,7 +89,8 @@ Pins
        synchroniser
    * - TEST
      - CMOS in
-     - a rising edge starts the self-test sequence
+     - a rising edge starts the self-test sequence at the third rising CLK
+       edge after it
    * - VTH
      - analog in
      - comparator threshold, VDD/2 plus the decision threshold of OUT - REF
@@ -199,7 +201,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
    * - Output frequency, VTUNE 0.15 V
      - 23.512
      - 23.563
-     - 23.637
+     - 23.639
      - GHz
      - extracted
      - tuning
@@ -211,9 +213,9 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted
      - tuning
    * - K_VCO, mean over 0.15 to 0.95 V
-     - 1.215
-     - 1.223
-     - 1.240
+     - 1.214
+     - 1.222
+     - 1.237
      - GHz/V
      - extracted
      - tuning
@@ -234,7 +236,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
    * - The same, worst of 40 mismatch samples (slow corners)
      - 45.7
      - \-
-     - 81.9
+     - 81.7
      - dB
      - model fed by extracted cores
      - leakage
@@ -248,20 +250,20 @@ the row has them. Typ is tt. A dash means the bench does not run there.
    * - Start-up to 80 %, core A alone
      - 1.75
      - 2.00
-     - 2.31
+     - 2.32
      - ns
      - extracted
      - startup
    * - Start-up to 80 %, core B alone
-     - 1.78
+     - 1.77
      - 1.99
-     - 2.31
+     - 2.32
      - ns
      - extracted
      - startup
    * - Start-up to 80 %, both cores
      - 1.11
-     - 1.30
+     - 1.31
      - 1.76
      - ns
      - extracted
@@ -281,14 +283,14 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted
      - margin
    * - Start-up margin, core B alone (slow corners, 40 samples)
-     - 2.36
+     - 2.38
      - \-
      -
      -
      - extracted
      - margin
    * - Start-up margin, both cores (slow corners, 40 samples)
-     - 4.60
+     - 4.62
      - \-
      -
      -
@@ -316,7 +318,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted, .noise
      - phasenoise
    * - K_VCO at VTUNE 0.55 V, code 0 and code 7
-     - 1.16
+     - 1.15
      - 1.38, 1.19
      - 1.43
      - GHz/V
@@ -358,14 +360,14 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted
      - main
    * - Sequencer setup slack, slow corner, 5 % derate
-     - 2.67
+     - 2.64
      -
      -
      - ns
      - routed sequencer
      - seq_flow
    * - Sequencer hold slack, fast corner, 5 % derate
-     - 0.125
+     - 0.109
      -
      -
      - ns
@@ -382,7 +384,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
 Every row of the specification is met at every corner where it applies. The
 start-up margin is the small-signal negative conductance over the tank loss,
 at the worst band code and VTUNE, and the specification asks for at least 2.
-At slow_cold the margins are 2.99 (core alone) and 5.78 (both). The
+At slow_cold the margins are 3.01 (core alone) and 5.83 (both). The
 sequencer's own bench and its reset test report no failure and no unknown
 output.
 
@@ -437,7 +439,7 @@ total is reported: code 0 at tt and fast_hot, code 7 at the slow corners,
 where its loaded Q falls to about 15. At 1 MHz the control term lies 6.5 to
 9.3 dB under Leeson's term. Below about 60 kHz it is the larger, set by
 VB_VAR's filter. The plot shows both terms and their total at tt
-(`signoff sim signoff/bitchirp.toml phasenoise --corner tt`).
+(`signoff run signoff/bitchirp.toml` as `make check` runs it, bench phasenoise).
 
 The varactors' gates are AC-coupled to the tank and biased from VB_VAR,
 which sits 0.26 V above a threshold replica and is filtered by 1 Mohm and
@@ -483,27 +485,27 @@ chosen code at nine points from 0.15 to 0.95 V, which it was not fitted to
      - Phase noise, model (dBc/Hz)
      - Phase noise, transistors (dBc/Hz)
    * - tt
-     - 0.111
+     - 0.106
      - 0.95
      - 10.2
      - -95.6
      - -96.1
    * - slow_cold
-     - 0.111
+     - 0.102
      - 0.95
      - 7.5
      - -96.6
      - -96.6
    * - slow_hot
-     - 0.156
+     - 0.150
      - 0.15
-     - 15.1
+     - 15.3
      - -94.6
      - -94.7
    * - fast_hot
      - 0.099
      - 0.95
-     - 14.9
+     - 15.1
      - -94.5
      - -94.7
 
@@ -520,8 +522,8 @@ the worse of codes 0 and 7, so the two estimates agree within 0.5 dB rather
 than exactly.
 
 Through the model fitted at tt, a sawtooth of VTUNE from 0.15 to 0.95 V in
-20 us in code 2 sweeps 936 MHz at 48.1 MHz/us, and its largest error from a
-straight line is 38.1 MHz, 4.1 % of the sweep (`make chirp`, doc/chirp.rst).
+20 us in code 2 sweeps 937 MHz at 48.1 MHz/us, and its largest error from a
+straight line is 38.2 MHz, 4.1 % of the sweep (`make chirp`, doc/chirp.rst).
 The lower VB_VAR that keeps the varactors' oxide within 1.5 V puts the
 sweep's ends further up the C-V curve's shoulders, so K_VCO varies by 10 %
 over the band at tt, where it varied by 5 % before. The run takes 0.3 CPU

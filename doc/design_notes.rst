@@ -489,3 +489,182 @@ from the K_VCO runs instead of two noise-started transients (about 5 CPU
 minutes), ten bent rhigh sections per line in place of twenty straight ones
 (about a tenth of every whole-macro transient), and a self-test that starts
 closer to its first state.
+
+Self-test held at a 1.5 ps step by XSPICE
+-----------------------------------------
+
+The self-test was the longest bench, 65 to 77 CPU minutes over its four
+corners, though its step was left to the error control with a 10 ps cap.
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as a deck holds
+an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in the log),
+and the sequencer's bridges and d_cosim are such devices. The analog blocks
+of the whole-circuit decks were therefore held to a seven times tighter
+truncation error than in every other bench, and the self-test stepped at
+1.5 ps while a core ran. `set xtrtol=7` in every run folder's .spiceinit
+restores the default: the healthy run at tt steps at 4.5 ps and takes 42,000
+time points instead of 102,000, accepted and rejected together. The main bench
+is held by its 1 ps cap and is unchanged.
+
+The healthy deck of the self-test at tt (schematic blocks, extracted cores),
+run by ngspice alone, gave these readings before the strobes of the three
+states. The reference is the same deck with trtol 1 and a 0.5 ps cap. The
+readings use the bench's present measurement (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step while a core runs
+     - Tank, A / B / both (V)
+     - OUT - REF, A / B / both (mV)
+     - Bits
+   * - trtol 1, 0.5 ps cap (reference)
+     - 0.5 ps
+     - 0.9671 / 0.9485 / 1.5310
+     - 270.1 / 309.3 / 465.7
+     - 1 1 1
+   * - trtol 1 (before)
+     - 1.5 ps
+     - 0.9639 / 0.9450 / 1.5286
+     - 268.7 / 307.4 / 464.5
+     - 1 1 1
+   * - trtol 7 (now)
+     - 4.5 ps
+     - 0.9577 / 0.9393 / 1.5328
+     - 266.2 / 302.9 / 465.8
+     - 1 1 1
+
+Against the reference the tank amplitudes now read up to 1.0 % low instead of
+0.4 %, and OUT - REF up to 6.4 mV low instead of 1.9 mV. That is the price of
+the bench's CPU. The row's figure is the number of wrong bits, which compares
+each state's amplitude with half the healthy one and OUT - REF with a 75 mV
+threshold, so it is unchanged, but the printed amplitudes and detector
+readings are coarser than before, by the amounts above. trtol 2 and 3 gave
+steps of about 2.3 and 2.8 ps and errors between the two.
+
+The detector's OUT - REF carries about 15 mV of ripple at the tank frequency,
+and the bench read it at the strobe's instant, so any change of the tank's
+phase at the strobe moved the reading by up to 30 mV (24 mV at tt in the
+third state between the two tolerances). The bench now reads its mean over the
+four tank periods before the strobe, as the detector bench does, and the
+envelope takes each cycle's peaks between samples (waveform.vertex), which
+at 4.5 ps would otherwise read 0.3 % low.
+
+Enables at the fifth clock edge after reset
+-------------------------------------------
+
+The input synchronisers were cleared by the synchronised reset, so they began
+to sample EN and TEST only once the reset synchroniser had released, and EN
+reached the tails at the fifth clock edge, 20.5 ns into every whole-circuit
+run. In the main bench those 20 ns stepped at 1 ps with both cores off and cost
+more than half of the run (113 of 208 CPU seconds at tt). The synchronisers
+are now cleared by the RST_N pin, so they fill while the reset synchroniser
+releases and EN acts at the third edge, 10.5 ns. The sequence logic still
+leaves reset on a clock edge through the synchronised reset, and the
+sequencer's bench and reset test pass unchanged. The routed sequencer has
+135 cells instead of 137, and its slack moved from 2.67 to 2.64 ns (setup,
+slow) and from 0.125 to 0.109 ns (hold, fast). The main bench stops at
+24 ns instead of 34, which keeps the same 10.5 ns from the enable to the end
+of its window, and the self-test stops at 150 ns instead of 160.
+
+Frequency runs at a 2 ps step
+-----------------------------
+
+A band run at tt (code 2, VTUNE 0.55 V, 3.5 ns) read 24.0386 GHz at a 2 ps
+step, 24.0826 at 1 ps and 24.0940 at 0.5 ps. The error falls with the square
+of the step, so the step-converged output is about 24.0978 GHz and the 1 ps
+runs read 15 MHz (0.063 %) low. The trapezoidal rule turns a lossless
+resonator by 2 atan(w h / 2) a step instead of w h, which accounts for
+11.5 MHz of that at 1 ps. measure.spectrum.trapezoidal_frequency takes it out
+of every settled frequency, over the record's own steps. Corrected, the 2 ps
+run reads 24.0845 GHz, 13 MHz low, and the 1 ps run 24.0941, 4 MHz low. The
+band decks (the band search, tuning, the model's sweep and K_VCO) now step at
+2 ps and report corrected frequencies at 60 % of the CPU. The convergence was
+checked at this one point only, where the corrected 2 ps figure lies nearer
+the converged value than the 1 ps figure did. Largest
+terminal voltages are taken between samples (stress.peak), because a 2 ps
+step can miss a 12 GHz peak by 0.3 %.
+
+In CI the tuning bench's frequencies moved by at most 3.5 MHz (slow_hot,
+f_bottom_ghz 23.5768 to 23.5803 GHz), by 0.5 MHz at tt, and tuning_bottom's
+worst from 23.637 to 23.639 GHz (slow_cold). The model's error against the
+transistors moved from 0.156 to 0.150 % (slow_hot), K_VCO's spread from 15.1
+to 15.3 %, and the phase-noise bench's K_VCO by at most 0.5 % (fast_hot,
+code 7), which moved its control-line term by 0.05 dB. The main bench keeps
+its 1 ps step, because it also reads the output power through the 24 GHz
+trap and load, whose resonances the same rule shifts by 0.19 % at 1 ps and
+0.76 % at 2 ps. Its f_out_ghz is read as before, without the correction.
+
+The leakage bench's figure is a ratio of the taps' harmonics to the tanks',
+which the same numerical frequency enters on both sides, so its deck also
+steps at 2 ps, and only the buffer's AC gain is read at the corrected
+frequency. At slow_cold sample 12, the worst, h1_rej_db reads 45.712 dB at
+0.5 ps, 45.701 at 1 ps and 45.682 at 2 ps with the corrected gain (45.712 at
+1 ps as the bench read it before, with the gain at the uncorrected
+frequency). At slow_hot sample 12 it moved from 45.923 to 45.877 dB.
+
+Kit buffers on held bench inputs
+--------------------------------
+
+Every bench fed the macro's logic inputs through a kit buffer, four
+transistors each, 28 in a band run, although the band bits, the enables that
+do not switch and the strobe only hold a level. They cost about 18 % of a band
+run. A held input is now its source behind the buffer's own output
+resistance and capacitance, and an input with edges keeps the kit buffer.
+Each bench run reads them from an AC run of the cell at 12 GHz at its own
+corner, because they move with it: 1.7 kohm high and 0.97 kohm low at tt,
+2.4 and 1.41 kohm at slow_hot, about 1.7 fF. With 1 kohm and no capacitor
+the band run at tt read 3.2 MHz higher than with the buffer, with the
+buffer's values 1.1 MHz lower (24.0816 against 24.0826 GHz). With the tt
+values at every corner the main bench's common-mode peak at the taps moved by
+up to 1.3 % (slow_hot), which the corner's own values take back.
+
+In the margin bench the bench's buffers came ahead of the macro in the deck,
+so their transistors drew their mismatch first, and without them every
+transistor of the macro draws a different value from the same seed. The
+margin's 80 samples are therefore a new draw of the same distribution: the
+nominal run at slow_hot reads 2.437, 2.437 and 4.716 with either input, but
+sample 3 at slow_hot moved from 2.423, 2.396 and 4.654 to 2.430, 2.434 and
+4.703. No other bench runs samples behind the bench's buffers.
+
+In CI the worst of the 40 samples at slow_hot moved from 2.37 (sample 23),
+2.36 (sample 18) and 4.60 (sample 18) to 2.37 (sample 27), 2.38 (sample 11)
+and 4.62 (sample 27) for core A, core B and both, and at slow_cold from 2.99,
+3.00 and 5.78 to 3.01, 3.03 and 5.83.
+
+Margin operating points by Newton
+---------------------------------
+
+The margin deck went straight to gmin stepping for each of its 98 operating
+points a sample, because plain Newton once failed there. On the present macro
+Newton finds all 98 at slow_hot (sample 3), and ngspice falls back to gmin
+stepping where it does not, so the deck now tries Newton first. The
+admittance records agree within 2e-5 and the deck takes 7 % less CPU. The
+pair leaf's drain and source now follow core A's tank and tail through
+controlled sources, so its gm and gds are read from the operating point of
+the state's AC run, and the eight extra operating points a sample are gone.
+
+Ten line sections save nothing
+------------------------------
+
+Ten bent rhigh sections per gate feed line in place of twenty straight ones
+were expected to save about a tenth of every whole-macro transient. A band run
+at tt with the extracted line merged into ten sections took 22.6 CPU seconds
+against 22.7 with twenty, because KLU already solves the line's nodes
+cheaply, so the line was left as drawn.
+
+CI at 132 CPU minutes
+---------------------
+
+With the changes above, `.ci/run` on a fresh clone with an empty HOME (8
+cores, nothing else running) took 132.3 CPU minutes of all its processes and
+20.2 minutes of wall time, against the 200 and 30 of the budget. By line of
+the CPU table, with the figures of the run with the quiet varactor bias in
+parentheses: self-test 30.8 (65.4), margin 25.6 (39.8), main 15.0 (25.6),
+tuning 12.2 (26.0), model 8.3 (19.1), phasenoise 6.7 (11.0), start-up 8.1
+(10.5), leakage 6.0 (10.5), detector 2.7 (3.1), seq_flow and seq_bench 3.2
+(3.2), and 13.7 (16.7) for the faults, builds, extraction, tests and
+vco_core's own bench. The band search is still the transient one, of five
+to seven runs. Predicting the code from block runs of one core and
+confirming it with one transient would save, by estimate, about 4 CPU
+minutes in each of main and model, and was not needed within the table.

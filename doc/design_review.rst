@@ -16,7 +16,9 @@ control line, the varactors' stress, the even-mode Q and the detector's
 settling. The same review's findings on the band bank's off state, the
 trap in the running circuit, the stress of the other core devices and the
 common-centroid varactors and bank are not yet repaired, and their figures
-stand on the pending list where they miss a target. Every fix is in the architecture or in the
+stand on the pending list where they miss a target. Row 27 came from the
+review of the macro with the quiet varactor bias, whose findings on the tail
+line's noise are not yet repaired. Every fix is in the architecture or in the
 design, and no limit was eased. The last column names the run that shows each
 case. Where the part that covers it is not built yet, the row says which part
 will, and the item is on the pending list.
@@ -301,3 +303,18 @@ will, and the item is on the pending list.
        within its 35 ns strobe, is now caught by this row and is planted.
      - detector at four corners: at most 8.2 ns (slow_cold); the faults check with
        tests/faults/slow_bleed_detector.patch fails detector_settling_typical.
+   * - 27
+     - With the quiet varactor bias CI took 231 CPU minutes and 35 minutes on
+       8 cores, and the work still planned (the tail line's term, the
+       calibration's record, margin samples at the lowest trim code) would
+       bring it to about 285, some 140 minutes on 2 cores against CI's 120.
+     - high
+     - Each bench is held to its line of the CPU table of the architecture.
+       Held bench inputs without kit buffers, band and leakage decks at a
+       2 ps step with the trapezoidal rule's frequency error taken out,
+       ngspice's default truncation tolerance in the decks with XSPICE
+       devices, enables two clocks sooner after reset, and margin operating
+       points without repeated runs (design notes).
+     - ``.ci/run`` prints each bench's CPU minutes beside its line of the
+       table: 132 CPU minutes and 20 minutes on 8 cores, every bench within
+       its line (design notes, CI at 132 CPU minutes).

@@ -47,30 +47,32 @@ it says so while any block is a schematic.
 | output_power | main.p_out_dbm | at least -18 dBm | -15.18 dBm (slow_hot), -8.61 at tt | all four | extracted core | `signoff run`, bench main |
 | fundamental_rejection | main.h1_rej_db | at least 30 dB | 59.6 dB (slow_hot) | all four | extracted core | `signoff run`, bench main |
 | supply_power | main.p_supply_mw | at most 30 mW | 14.3 mW | tt | extracted core | `signoff run`, bench main |
-| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.637 GHz (slow_cold) | all four | extracted core | `signoff run`, bench tuning |
+| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.639 GHz (slow_cold) | all four | extracted core | `signoff run`, bench tuning |
 | tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.498 GHz (fast_hot) | all four | extracted core | `signoff run`, bench tuning |
-| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.31 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
-| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.31 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
+| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.32 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
+| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.32 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
 | startup_both | startup.t80_both_ns | at most 20 ns | 1.76 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
 | coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0022 deg (fast_hot) | all four | extracted core | `signoff run`, bench startup |
-| margin_core_a | margin.ratio_a | at least 2 | 2.37 (slow_hot, sample 23) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| margin_core_b | margin.ratio_b | at least 2 | 2.36 (slow_hot, sample 18) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| margin_both | margin.ratio_both | at least 2 | 4.60 (slow_hot, sample 18) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| core_margin | core_margin.ratio | at least 2 | 2.47 (slow_hot), 3.19 at slow_cold | slow_cold, slow_hot | extracted core | `signoff run signoff/vco_core.toml` |
-| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -94.69 dBc/Hz (slow_hot, code 7): Leeson's term -95.21 and the control line's -104.14 added in power, the worse of codes 0 and 7, an estimate from .noise | all four | extracted core | `signoff run`, bench phasenoise |
+| margin_core_a | margin.ratio_a | at least 2 | 2.37 (slow_hot, sample 27) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_core_b | margin.ratio_b | at least 2 | 2.38 (slow_hot, sample 11) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_both | margin.ratio_both | at least 2 | 4.62 (slow_hot, sample 27) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| core_margin | core_margin.ratio | at least 2 | 2.45 (slow_hot), 3.16 at slow_cold | slow_cold, slow_hot | extracted core | `signoff run signoff/vco_core.toml` |
+| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -94.69 dBc/Hz (slow_hot, code 7): Leeson's term -95.21 and the control line's -104.16 added in power, the worse of codes 0 and 7, an estimate from .noise | all four | extracted core | `signoff run`, bench phasenoise |
 | selftest_bits | selftest.bits_wrong | 0 | 0 | all four | extracted core | `signoff run`, bench selftest |
 | detector_settling | detector.settle_ns | at most 15 ns | 8.21 ns (slow_cold) | all four | schematic detector, comparator and bias | `signoff run`, bench detector |
 | sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | 45.7 dB (slow_cold, sample 12) | slow_cold, slow_hot, 40 samples | model fed by the extracted cores | `signoff run`, bench leakage |
-| model_frequency | model.freq_err_pct | at most 0.3 % | 0.156 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
-| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 15.1 % (slow_hot) | all four | model | `signoff run`, bench model |
+| model_frequency | model.freq_err_pct | at most 0.3 % | 0.150 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
+| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 15.3 % (slow_hot) | all four | model | `signoff run`, bench model |
 | phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | -94.5 dBc/Hz (fast_hot) with the control line, missed at tt, slow_hot and fast_hot, gates nothing | all four | model | `signoff run`, bench model |
-| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 2.67 ns (slow, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
-| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.125 ns (fast, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
+| sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 2.64 ns (slow, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
+| sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.109 ns (fast, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
 | sequencer_routing | seq_flow.route_violations | 0 | 0 | once | routed sequencer | `signoff run`, bench seq_flow |
 
-Both configurations end in SIGNOFF PASS. The datasheet
+Both configurations end in SIGNOFF PASS. The CI run that made this table
+took 132 CPU minutes of all its processes and 20 minutes on 8 cores, every
+bench within its line of the CPU table. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the pins, the operating
 conditions and every figure at each corner with its source, and its plots.
 
