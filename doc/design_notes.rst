@@ -617,7 +617,12 @@ corner, because they move with it: 1.7 kohm high and 0.97 kohm low at tt,
 the band run at tt read 3.2 MHz higher than with the buffer, with the
 buffer's values 1.1 MHz lower (24.0816 against 24.0826 GHz). With the tt
 values at every corner the main bench's common-mode peak at the taps moved by
-up to 1.3 % (slow_hot), which the corner's own values take back.
+up to 1.3 % (slow_hot), which the corner's own values take back. In CI the
+main bench's common-mode peak moved by at most 0.13 % and its 12 GHz
+rejection by at most 0.02 dB, the detector's settling time did not move
+(8.21 ns at slow_cold) and its fastest step by 0.1 %, and the start-up times
+by at most 0.02 ns (core A alone at slow_hot, 2.30 to 2.32 ns), the last
+with the envelope's peaks now taken between samples.
 
 In the margin bench the bench's buffers came ahead of the macro in the deck,
 so their transistors drew their mismatch first, and without them every
@@ -658,7 +663,9 @@ CI at 132 CPU minutes
 
 With the changes above, `.ci/run` on a fresh clone with an empty HOME (8
 cores, nothing else running) took 132.3 CPU minutes of all its processes and
-20.2 minutes of wall time, against the 200 and 30 of the budget. By line of
+20.2 minutes of wall time, against the 200 and 30 of the budget. A second
+such run, with the figures of the first in the documents, took 121.9 CPU
+minutes and 18.1 minutes and printed the same figures. By line of
 the CPU table, with the figures of the run with the quiet varactor bias in
 parentheses: self-test 30.8 (65.4), margin 25.6 (39.8), main 15.0 (25.6),
 tuning 12.2 (26.0), model 8.3 (19.1), phasenoise 6.7 (11.0), start-up 8.1
