@@ -33,7 +33,9 @@ CODE = 7
 # the error control, which holds it near 4.5 ps while a core runs and lets it
 # grow in between.
 STEP = 10e-12
-# near band code 7, for the envelope's cycles and the detector's mean
+# Nominal period for the envelope's cycles and the detector's four-period
+# mean. The tanks run at 11.6 to 11.8 GHz in code 7, so a trace of the
+# ripple stays in the mean.
 TANK_FREQUENCY = 12.06e9
 
 

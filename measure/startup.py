@@ -11,8 +11,9 @@ def envelope(time, value, reference=None, frequency=None, start=None):
 
     The record from ``start`` is cut into consecutive intervals of one period
     and each gives half its peak-to-peak value, stamped at the interval
-    centre. Each peak is taken between samples (waveform.vertex). Half peak-to-peak ignores a slowly moving common mode. Pass the
-    other node of a differential pair as ``reference``. Without a given
+    centre, with each peak taken between samples (waveform.vertex). Half
+    peak-to-peak ignores a slowly moving common mode. Pass the other node
+    of a differential pair as ``reference``. Without a given
     frequency it is measured over the last half of the record, where the
     oscillation is expected to have settled.
     """

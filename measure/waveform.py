@@ -222,7 +222,7 @@ def vertex(time, value, index):
     through it and its two neighbours.
 
     A 12 GHz swing sampled every 2 ps can peak 0.3 % above its largest sample,
-    and every 4.5 ps 1.2 %. A sample that is not above both neighbours, or one
+    and every 4.5 ps 1.4 %. A sample that is not above both neighbours, or one
     at either end, is returned as it is.
     """
     top = float(value[index])

@@ -44,8 +44,8 @@ module selftest_seq (
 
     // Input synchronisers. They are cleared by the pin's reset rather than the
     // synchronised one, so they fill while the reset synchroniser releases and
-    // EN or TEST acts two clocks after reset instead of four. The sequence
-    // logic below still leaves reset on a clock edge.
+    // EN or TEST acts at the third clock edge after reset, not the fifth. The
+    // sequence logic below still leaves reset on a clock edge.
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
             {test_last, test_sync, test_meta} <= 3'b000;
