@@ -189,3 +189,23 @@ $(EVEN_MODE_Q)/%/done:
 include model/model.mk
 include flow/flow.mk
 include doc/datasheet.mk
+
+# ---------------------------------------------------------------------------
+# Pushing from the VDD and IREF pins at 1 MHz at the locked corners, with the
+# pin noise that keeps the phase-noise total 2 dB inside its row. Not part of
+# check. The allowance needs the phasenoise bench's total at each corner, so
+# both benches run here. A missed row or a crashed bench still lets the record
+# be written.
+
+PIN_PUSHING = build/pin_pushing
+PIN_PUSHING_SIM = signoff sim targets/pin_pushing.toml phasenoise pin_pushing --corner tt,slow_cold,slow_hot,fast_hot -j 1 --out $(PIN_PUSHING)/signoff
+
+.PHONY: pin-pushing
+
+pin-pushing: all
+	rm -rf $(PIN_PUSHING)
+	@mkdir -p $(PIN_PUSHING)
+	git describe --always --dirty > $(PIN_PUSHING)/commit.txt
+	@echo '$(PIN_PUSHING_SIM)' > $(PIN_PUSHING)/command.txt
+	-$(TIMED) -o $(PIN_PUSHING)/signoff.time $(PIN_PUSHING_SIM) > $(PIN_PUSHING)/signoff.txt 2>&1
+	$(PYTHON) -m benches.pin_pushing_report $(PIN_PUSHING) doc/pin_pushing.rst

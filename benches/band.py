@@ -25,7 +25,13 @@ PROBES = (2, 5)
 KICK = "pwl(0 0 10p 20u 20p 0)"
 
 
-def band_deck(setting, code, vtune, name):
+# the bias block's tail line on the diode's side of its filter
+LINE_FEED = "xana.xbias.tailline"
+LINE = "xana.tailg"
+
+
+def band_deck(setting, code, vtune, name, line_current=0.0):
+    """One settled run; ``line_current`` (A) is a bench current into the tail line."""
     vdd = setting.vdd
     body = sources(vdd, vtune) + band_inputs(code, setting)
     for node in ("en_a", "en_b", "en_rf"):
@@ -35,13 +41,18 @@ def band_deck(setting, code, vtune, name):
     body += "".join(f"IKICK{index} {positive} {negative} {KICK}\n" for index, (positive, negative) in enumerate(TANKS))
     body += tran(SETTLE, STEP)
     gates = " ".join(f"v({node})" for node in varactor_nodes(setting, "xana"))
+    saved, line = gates, ""
+    if line_current:
+        body += f"ILINE 0 {LINE_FEED} dc {line_current:.6g}\n"
+        saved += f" v({LINE})"
+        line = f"wrdata {name}_line.txt v({LINE})\n"
     body += f"""
-.save v(xana.tpa) v(xana.tna) {gates}
+.save v(xana.tpa) v(xana.tna) {saved}
 .control
 run
 wrdata {name}.txt v(xana.tpa)-v(xana.tna)
 wrdata {name}_varactor.txt {gates}
-.endc
+{line}.endc
 """
     return name, setting.deck(f"band {code} at {vtune} V", body)
 
@@ -50,10 +61,10 @@ def record_name(prefix, code, vtune):
     return f"{prefix}_{code}_{round(vtune * 100):03d}"
 
 
-def settled_frequencies(setting, points, prefix="band"):
+def settled_frequencies(setting, points, prefix="band", line_current=0.0):
     """Output frequency (twice the tank's) of the analog macro, both cores on, in Hz,
     for each (code, vtune) in ``points``. The runs go side by side."""
-    decks = [band_deck(setting, code, vtune, record_name(prefix, code, vtune)) for code, vtune in points]
+    decks = [band_deck(setting, code, vtune, record_name(prefix, code, vtune), line_current) for code, vtune in points]
     setting.run_together(decks, workers=WORKERS)
     return {point: settled_tank(setting, *point, prefix=prefix)[0] for point in points}
 

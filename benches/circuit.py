@@ -20,14 +20,17 @@ CORE_NETS = {
     False: {"tail": "tail", "vs": "x3.vs", "gp": "x3.gp", "gn": "x3.gn"},
     True: {"tail": "tail", "vs": "x3_vs", "gp": "x3_gp", "gn": "x3_gn"},
 }
+for name in ("leg", "dump", "enb"):
+    CORE_NETS[False][name] = f"x2.{name}"
+    CORE_NETS[True][name] = f"x2_{name}"
 for bit in range(3):
     for side in "pn":
         CORE_NETS[False][f"s{bit}{side}"] = f"x4.s{bit}{side}"
         CORE_NETS[True][f"s{bit}{side}"] = f"x4_s{bit}{side}"
 
 
-def pair_leaf():
-    """The pair's schematic as subcircuit pair_leaf, for block runs at a core's operating point.
+def leaf(name):
+    """A leaf of the core's schematic as subcircuit NAME_leaf, for block runs at a core's operating point.
 
     The extracted core is flat and its devices are renumbered, so device
     figures such as gm, gds and flicker noise come from this copy of the
@@ -37,11 +40,15 @@ def pair_leaf():
     if not netlist.is_file():
         raise BenchError(f"{netlist} is missing, run make")
     text = netlist.read_text()
-    start = text.find(".subckt pair ")
+    start = text.find(f".subckt {name} ")
     end = text.find(".ends", start)
     if start < 0 or end < 0:
-        raise BenchError(f"{netlist} holds no pair subcircuit")
-    return ".subckt pair_leaf " + text[start + len(".subckt pair ") : end] + ".ends\n"
+        raise BenchError(f"{netlist} holds no {name} subcircuit")
+    return f".subckt {name}_leaf " + text[start + len(f".subckt {name} ") : end] + ".ends\n"
+
+
+def pair_leaf():
+    return leaf("pair")
 
 
 def pair_leaf_bias(setting, label=""):

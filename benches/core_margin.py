@@ -19,9 +19,9 @@ SWEEP_DOWN = (9.3e9, SWEEP[1], 14)
 
 # bias block, both cores on the transformer, the macro's tank-node wire loads and the drive
 FIXTURE = """
-XBIAS iref en_a en_b en_rf tailg_a tailg_b vb_var vb_buf vb_det vdd 0 bias
-XCA tpa tna vtune vb_var b0 b1 b2 tailg_a vdd 0 vco_core
-XCB tpb tnb vtune vb_var b0 b1 b2 tailg_b vdd 0 vco_core
+XBIAS iref en_rf tailg vb_var vb_buf vb_det vdd 0 bias
+XCA tpa tna vtune vb_var b0 b1 b2 tailg en_a vdd 0 vco_core
+XCB tpb tnb vtune vb_var b0 b1 b2 tailg en_b vdd 0 vco_core
 XX tpa tna cta tpb tnb ctb xfmr
 XTA cta vdd trap
 XTB ctb vdd trap

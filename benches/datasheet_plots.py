@@ -41,7 +41,7 @@ MARKED_OFFSET = 1e6
 # own 1 MHz figure far closer than this.
 REPRODUCED_DB = 0.01
 
-SELFTEST_RUNS = {"healthy": "healthy", "dead_b": "core B's tail gate pulled to VSS"}
+SELFTEST_RUNS = {"healthy": "healthy", "dead_b": "core B's tail switch held off"}
 SELFTEST_TRACES = (("en_a", "EN_A"), ("en_b", "EN_B"), ("strobe", "STROBE"), ("so", "SO"), ("so_valid", "SO_VALID"))
 FIGURE = {"figsize": (6.4, 3.6), "dpi": 100}
 FIGURE_NUMBER = re.compile(r"^(\w+) = (\S+)$")

@@ -106,7 +106,7 @@ def sequence_deck(setting, density, name, dead_b):
     body += logic_input("strobe", strobe_pwl(vdd), setting)
     body += ANALOG + "\n" + noise_sources(setting, density)
     if dead_b:
-        body += "RDEAD xana.tailg_b 0 1\n"
+        body += "RDEAD en_b 0 1\n"
     body += tran(START + len(STATES) * STATE, STEP)
     nodes = ["xana.tpa", "xana.tna", "xana.dout", "xana.dref", "strobe"]
     body += ".save " + " ".join(f"v({node})" for node in nodes) + "\n"

@@ -42,9 +42,9 @@ VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 VVT vtune 0 {VTUNE}
 {bits}
-XBIAS iref vdd vdd vdd tailg_a tailg_b vb_var vb_buf vb_det vdd 0 bias
-XCA tpa tna vtune vb_var b0 b1 b2 tailg_a vdd 0 vco_core
-XCB tpb tnb vtune vb_var b0 b1 b2 tailg_b vdd 0 vco_core
+XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
+XCA tpa tna vtune vb_var b0 b1 b2 tailg vdd vdd 0 vco_core
+XCB tpb tnb vtune vb_var b0 b1 b2 tailg vdd vdd 0 vco_core
 XX tpa tna cta tpb tnb ctb xfmr
 XTA cta vdd trap
 XTB ctb vdd trap
@@ -71,7 +71,7 @@ def buffer_block(setting):
     return f"""
 VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
-XBIAS iref vdd vdd vdd tail_a tail_b vb_var vb_buf vb_det vdd 0 bias
+XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
 XBUF in in out vb_buf vdd vdd 0 buffer
 VIN in_source 0 dc {vdd} ac 1
 RIN in_source in 1

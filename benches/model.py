@@ -3,25 +3,36 @@
 The tank equation f = 1 / (2 pi sqrt(L C)) is filled from runs of single
 blocks whose pins the bench drives itself: one extracted core with the bias
 block (its small-signal capacitance against VTUNE and for each band code,
-its loss and noise), both cores on the bias block (the control line's
-noise), the transformer (the even-mode inductance) and the pair leaf
-(flicker corner). The whole circuit at 0.55 V in the chosen code gives
-one fixed capacitance and the tank amplitude. The rest of the sweep is only
-compared with, never fitted to, so a fault that bends the tuning curve
-shows as model error.
+its loss and noise), both cores on the bias block (the noise of the control
+line and of the tail line), the transformer (the even-mode inductance), the
+pair leaf (flicker corner), the tail leaf (its own noise at the gate) and a
+pair of settled runs of both cores on the transformer and traps with a
+bench current each way into the tail line (K_tail). The whole circuit at
+0.55 V in the chosen code gives one fixed capacitance and the tank
+amplitude. The rest of the sweep is only compared with, never fitted to,
+so a fault that bends the tuning curve shows as model error.
 """
 
 import numpy as np
 from scipy.optimize import curve_fit
 
 from measure.band import BAND_BOTTOM, BAND_TOP
-from measure.phasenoise import BOLTZMANN, control_dbc
+from measure.phasenoise import BOLTZMANN, control_dbc, mean_gate_density, pushing_dbc, pushing_gain
+from measure.spectrum import mean_frequency, trapezoidal_frequency
 
 from . import band
-from .circuit import IREF, checked, core_net, pair_leaf
+from .circuit import IREF, checked, core_net, leaf, pair_leaf, tran
 from .common import BenchError, main, report, values
 from .model_va import PARAMETERS, evaluate, parameter_defaults
-from .phasenoise import FLICKER_SWEEP, LEAF_DEVICE, NOISE_INPUT, control_voltage, flicker_corner
+from .phasenoise import (
+    FLICKER_SWEEP,
+    LEAF_DEVICE,
+    LINE_CURRENT,
+    NOISE_INPUT,
+    TAIL_DEVICES,
+    control_voltage,
+    flicker_corner,
+)
 from .tuning import SWEEP
 
 # Small-signal sweep of the core. It reaches past the tuning range by the
@@ -64,8 +75,8 @@ def noise_lines(label, frequency):
     ]
 
 
-def block_deck(setting, code, frequency):
-    """Block runs at the corner, at the tank frequency ``frequency`` (Hz)."""
+def block_deck(setting, code, frequency, offset):
+    """Block runs at the corner, at the tank frequency ``frequency`` (Hz) and the model's offset ``offset`` (Hz)."""
     vdd = setting.vdd
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
     body = f"""
@@ -76,15 +87,15 @@ VVT vtune 0 {MIDDLE}
 {bits}
 
 * core with its pins driven
-XBIAS iref en en vdd tailg tailg_off vb_var vb_buf vb_det vdd 0 bias
-XCORE tp tn vtune vb_var b0 b1 b2 tailg vdd 0 vco_core
+XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
+XCORE tp tn vtune vb_var b0 b1 b2 tailg en vdd 0 vco_core
 VTP tp 0 dc {vdd} ac 0.5
 VTN tn 0 dc {vdd} ac 0.5 180
 
 * the same core fed through ideal chokes, for its noise across a noiseless probe
 IPIREF vdd piref {IREF}
-XPBIAS piref en en vdd ptailg ptailg_off pvb_var pvb_buf pvb_det vdd 0 bias
-XPROBED ptp ptn vtune pvb_var b0 b1 b2 ptailg vdd 0 vco_core
+XPBIAS piref vdd ptailg pvb_var pvb_buf pvb_det vdd 0 bias
+XPROBED ptp ptn vtune pvb_var b0 b1 b2 ptailg en vdd 0 vco_core
 LPP vdd ptp 1u
 LPN vdd ptn 1u
 RPROBE ptp ptn 100 noisy=0
@@ -103,16 +114,26 @@ XLEAF leaf_drain leaf_drain leaf_tail 0 pair_leaf
 RLEAF leaf_tail leaf_source 1
 VLEAFD leaf_drain 0 dc 0
 VLEAFS leaf_source 0 dc 0
+
+* tail leaf at the core's gate and tail voltages, its current read across a noiseless 1 ohm
+{leaf("tail")}
+XTLEAF tleaf_tail tleaf_gate vdd vdd 0 tail_leaf
+RTLEAF tleaf_tail tleaf_sense 1 noisy=0
+VTLEAFT tleaf_sense 0 dc 0
+VTLEAFG tleaf_gate 0 dc 0 ac 1
 """
     tail = "xcore." + core_net(setting, "tail")
     gate = core_net(setting, "gp")
     lines = [
-        # operating point and the pair leaf's bias
+        # operating point and the leaves' bias
         "op",
         "let leaf_drain = v(tp)",
         f"let leaf_source = v({tail})",
+        "let tleaf_gate = v(tailg)",
         "alter vleafd dc = $&leaf_drain",
         "alter vleafs dc = $&leaf_source",
+        "alter vtleafg dc = $&tleaf_gate",
+        "alter vtleaft dc = $&leaf_source",
         # capacitance in the chosen code at 0.55 V, tails on and off
         *core_admittance_lines("middle", frequency, gate),
         *noise_lines("on", frequency),
@@ -151,12 +172,21 @@ VLEAFS leaf_source 0 dc 0
         "setplot previous",
         f"wrdata model_flicker.txt onoise_{LEAF_DEVICE}",
     ]
+
+    # tail leaf's own noise at its gate, at the model's offset
+    lines += [
+        f"noise v(tleaf_tail, tleaf_sense) VTLEAFG lin 3 {offset:.9g} {offset * 1.001:.9g}",
+        "setplot previous",
+        "let v_device = inoise_spectrum[0]",
+        "echo RESULT v_device $&v_device",
+    ]
     body += ".control\n" + "\n".join(lines) + "\n.endc\n"
     return setting.deck("model block runs", body)
 
 
 def control_deck(setting, code, offset):
-    """Noise of core A's control voltage (mean gate against VS) at ``offset`` Hz.
+    """Noise of core A's control voltage (mean gate against VS) and of the
+    tail line at the tail gates, at ``offset`` Hz.
 
     We take both extracted cores on one bias block here, not the single core
     of block_deck, because the cores share VB_VAR and the second core's feeds
@@ -177,9 +207,9 @@ VVT vtune_source 0 {MIDDLE}
 RVT vtune_source vtune 1k
 CVT vtune 0 1p
 {bits}
-XBIAS iref en en vdd tailg_a tailg_b vb_var vb_buf vb_det vdd 0 bias
-XCA vdd vdd vtune vb_var b0 b1 b2 tailg_a vdd 0 vco_core
-XCB vdd vdd vtune vb_var b0 b1 b2 tailg_b vdd 0 vco_core
+XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
+XCA vdd vdd vtune vb_var b0 b1 b2 tailg en vdd 0 vco_core
+XCB vdd vdd vtune vb_var b0 b1 b2 tailg en vdd 0 vco_core
 BCTRL ctrl 0 v={control_voltage(setting, ["xca"])}
 {NOISE_INPUT}
 .control
@@ -187,9 +217,81 @@ noise v(ctrl) VNOISEIN lin 3 {offset:.9g} {offset * 1.001:.9g}
 setplot previous
 let v_ctrl = onoise_spectrum[0]
 echo RESULT v_ctrl $&v_ctrl
+noise v(tailg) VNOISEIN lin 3 {offset:.9g} {offset * 1.001:.9g}
+setplot previous
+let v_line = onoise_spectrum[0]
+echo RESULT v_line $&v_line
 .endc
 """
     return setting.deck("control-line noise, both cores", body)
+
+
+def pushing_deck(setting, code, current, name):
+    """Both cores on the transformer and traps with the bias block, kicked
+    and settled at 0.55 V, with ``current`` (A) into the bias block's tail
+    line on the diode's side of its filter. The record holds core A's tank
+    and the tail gates' line.
+
+    The detectors are left out, as in the leakage bench, since the two runs
+    are read for a difference. The line's filter settles over tens of
+    microseconds, so the bench current is in the operating point and the
+    line starts where it stays.
+    """
+    vdd = setting.vdd
+    bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
+    body = f"""
+VDD vdd 0 {vdd}
+IIREF vdd iref {IREF}
+RIREF vdd iref 1meg
+VVT vtune_source 0 {MIDDLE}
+RVT vtune_source vtune 1k
+CVT vtune 0 1p
+{bits}
+XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
+XCA tpa tna vtune vb_var b0 b1 b2 tailg vdd vdd 0 vco_core
+XCB tpb tnb vtune vb_var b0 b1 b2 tailg vdd vdd 0 vco_core
+XX tpa tna cta tpb tnb ctb xfmr
+XTA cta vdd trap
+XTB ctb vdd trap
+XBUF cta ctb rfout vb_buf vdd vdd 0 buffer
+RLOAD rfout 0 50
+ILINE 0 xbias.tailline dc {current:.6g}
+
+* the macro's wire loads on these nets
+CW1 tpa 0 5f
+CW2 tna 0 5f
+CW3 tpb 0 5f
+CW4 tnb 0 5f
+CW5 cta 0 20f
+CW6 ctb 0 20f
+CW7 rfout 0 10f
+
+IKICKA tna tpa {band.KICK}
+IKICKB tnb tpb {band.KICK}
+{tran(band.SETTLE, band.STEP)}
+.save v(tpa) v(tna) v(tailg)
+.control
+run
+wrdata {name}.txt v(tpa)-v(tna) v(tailg)
+.endc
+"""
+    return name, setting.deck(f"tail-line pushing, {current * 1e6:+.3g} uA", body)
+
+
+def tail_gain(setting, code):
+    """K_tail at the output in Hz/V, from the two settled runs of pushing_deck,
+    and the line's two levels at the tail gates."""
+    runs = [pushing_deck(setting, code, -LINE_CURRENT, "model_tail_down")]
+    runs.append(pushing_deck(setting, code, LINE_CURRENT, "model_tail_up"))
+    setting.run_together(runs)
+    start = band.SETTLE - band.WINDOW
+    frequencies, levels = [], []
+    for name, _ in runs:
+        record = setting.waves(name, ["tank", "line"])
+        tank = checked(mean_frequency, record.time, record["tank"], start, band.SETTLE)
+        frequencies.append(2 * checked(trapezoidal_frequency, record.time, tank, start, band.SETTLE))
+        levels.append(float(np.mean(record["line"][record.time >= start])))
+    return checked(pushing_gain, frequencies, levels), levels
 
 
 def smooth_cv(vtune, base, slope, step1, middle1, width1, step2, middle2, width2):
@@ -261,8 +363,9 @@ def bench(setting):
     tank_frequency = measured[MIDDLE] / 2
 
     # block runs
-    log = setting.run("model_blocks", block_deck(setting, code, tank_frequency))
-    names = ["cond_middle", "gate_middle", "cond_off", "l_even", "coil_cond"]
+    offset = parameter_defaults()["offset"]
+    log = setting.run("model_blocks", block_deck(setting, code, tank_frequency, offset))
+    names = ["cond_middle", "gate_middle", "cond_off", "l_even", "coil_cond", "v_device"]
     names += [f"{kind}_{state}" for kind in ("vnoise", "zprobe") for state in ("on", "off")]
     names += [f"cap_code{number}" for number in CODES] + [f"cap_cv{index}" for index in range(len(CV_SWEEP))]
     found = values(log, names)
@@ -295,11 +398,14 @@ def bench(setting):
     if not (loss > 0 and noise_factor >= 1):
         raise BenchError(f"tank loss {loss:.4g} S and noise factor {noise_factor:.4g} from the block runs")
 
-    # control line at the model's offset
-    offset = parameter_defaults()["offset"]
-    v_ctrl = values(setting.run("model_control", control_deck(setting, code, offset)), ["v_ctrl"])["v_ctrl"]
+    # control and tail lines at the model's offset
+    lines = values(setting.run("model_control", control_deck(setting, code, offset)), ["v_ctrl", "v_line"])
+    v_ctrl, v_line = lines["v_ctrl"], lines["v_line"]
     if not v_ctrl > 0:
         raise BenchError(f"control-line noise of {v_ctrl:.4g} V/sqrt(Hz) from the block run")
+    v_device = found["v_device"]
+    v_tail = checked(mean_gate_density, v_line, v_device, TAIL_DEVICES)
+    k_tail, levels = tail_gain(setting, code)
 
     parameters.update(
         l_even=l_even,
@@ -311,6 +417,8 @@ def bench(setting):
         noise_factor=noise_factor,
         flicker_corner=corner,
         v_ctrl=v_ctrl,
+        k_tail=k_tail,
+        v_tail=v_tail,
     )
 
     # the one fixed capacitance, from the whole circuit at 0.55 V
@@ -333,8 +441,14 @@ def bench(setting):
         kvco_spread_pct=spread,
         pn_1mhz_dbc=model.pn_dbc,
         pn_ctrl_dbc=checked(control_dbc, offset, model.kvco, v_ctrl),
+        pn_tail_dbc=checked(pushing_dbc, offset, k_tail, v_tail),
         model_v_ctrl_nv=v_ctrl * 1e9,
+        model_v_tail_nv=v_tail * 1e9,
+        model_v_tail_line_nv=v_line * 1e9,
+        model_v_tail_device_nv=v_device * 1e9,
         model_kvco_ghz_per_v=model.kvco / 1e9,
+        model_ktail_ghz_per_v=k_tail / 1e9,
+        tail_line_step_mv=(levels[1] - levels[0]) * 1e3,
         band_code=code,
         worst_error_vtune=SWEEP[worst],
         worst_error_signed_pct=errors[worst] * 100,

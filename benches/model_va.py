@@ -56,6 +56,8 @@ PARAMETERS = (
     "noise_factor",
     "flicker_corner",
     "v_ctrl",
+    "k_tail",
+    "v_tail",
     "offset",
     "cores",
 )

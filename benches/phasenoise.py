@@ -1,4 +1,4 @@
-"""Phase-noise estimate at 1 MHz from .noise, AC, Leeson's equation and the control line's noise."""
+"""Phase-noise estimate at 1 MHz from .noise, AC, Leeson's equation and the noise of the control and tail lines."""
 
 import re
 
@@ -9,7 +9,10 @@ from measure.phasenoise import (
     coupled_cores,
     density_at,
     leeson_dbc,
+    mean_gate_density,
     noise_factor,
+    pushing_dbc,
+    pushing_gain,
     refer_to_harmonic,
     total_dbc,
     worst_code,
@@ -23,6 +26,7 @@ from .circuit import (
     band_inputs,
     checked,
     core_net,
+    leaf,
     logic_input,
     noise_density,
     noise_sources,
@@ -52,10 +56,22 @@ FIT_ERROR = 0.1
 LEAF_DEVICE = "n.xleaf.xm1.nsg13_lv_nmos"
 TANK = "v(xana.tpa)-v(xana.tna)"
 
+# K_tail from a bench current each way into the tail line, about 20 mV on the line
+LINE_CURRENT = 20e-6
+TAIL_DEVICES = 2
+
+# VB_BUF pushes through the buffer's load on the centre taps. Its gain was
+# measured once, at tt in code 7, from settled runs with 5 uA each way into
+# the node. Its term is printed from its .noise, and a term above the limit
+# below would have to join the sum with a gain of its own corner.
+BUFFER_BIAS = "xana.vb_buf"
+BUFFER_BIAS_PUSHING = -0.20e9
+UNCOUNTED = -115.0
+
 # Control-line noise against offset, five points a decade, 1 MHz among them
 CONTROL_SWEEP = (1e4, 1e8, 5)
 PER_CODE = {
-    "pn_1mhz_dbc": "pn_1mhz_code{}_dbc",
+    "pn_leeson_ctrl_dbc": "pn_leeson_ctrl_code{}_dbc",
     "pn_leeson_dbc": "pn_leeson_code{}_dbc",
     "pn_ctrl_dbc": "pn_ctrl_code{}_dbc",
     "v_ctrl_nv": "v_ctrl_code{}_nv",
@@ -197,36 +213,56 @@ wrdata {name}.txt mag({TANK})
     return quality, resistance
 
 
-def pair_flicker(setting):
-    """Flicker corner of a pair device's drain current, from a block run of the
-    pair leaf biased at core A's tank and tail voltages, tails on.
+def leaf_noise(setting):
+    """Flicker corner of a pair device's drain current, and the tail leaf's
+    own noise at its gate at OFFSET (V/sqrt(Hz)), from block runs of the two
+    leaves biased at core A's operating point, tails on.
 
-    We take the pair and not the tail because the pair's white noise is what
-    the noise factor counts across the tank. The leaf's tail reaches its
+    We take the pair's corner because the pair's white noise is what the
+    noise factor counts across the tank. The pair leaf's tail reaches its
     source through 1 ohm, whose voltage reads the drain noise current flat
-    over the whole sweep. The bank is coupled through capacitors, so the DC
-    point and this corner are the same in every code.
+    over the whole sweep. The tail leaf's current is read the same way
+    through a noiseless 1 ohm, with its gate on the input source, so the
+    input-referred density is the leaf's own noise at the gate. The bank is
+    coupled through capacitors, so the DC point and these figures are the
+    same in every code.
     """
     low, high = FLICKER_SWEEP
-    body = stimulus(setting, 1, CODES[0]) + PROBES + pair_leaf()
-    body += """
+    vdd = setting.vdd
+    body = stimulus(setting, 1, CODES[0]) + PROBES + pair_leaf() + leaf("tail")
+    body += f"""
 XLEAF leaf_drain leaf_drain leaf_tail 0 pair_leaf
 RLEAF leaf_tail leaf_source 1
 VLEAFD leaf_drain 0 dc 0
 VLEAFS leaf_source 0 dc 0
+XTLEAF tleaf_tail tleaf_gate tleaf_en vdd 0 tail_leaf
+RTLEAF tleaf_tail tleaf_sense 1 noisy=0
+VTLEAFT tleaf_sense 0 dc 0
+VTLEAFG tleaf_gate 0 dc 0 ac 1
+VTLEAFEN tleaf_en 0 dc {vdd}
 """
     bias = "\n".join(pair_leaf_bias(setting))
+    tail = f"xana.xca.{core_net(setting, 'tail')}"
     body += f"""
 .control
 {bias}
+let tleaf_gate = v(xana.tailg)
+let tleaf_tail = v({tail})
+alter vtleafg dc = $&tleaf_gate
+alter vtleaft dc = $&tleaf_tail
 noise v(leaf_tail, leaf_source) VNOISEIN dec 5 {low:.6g} {high:.6g} 1
 setplot noise1
 wrdata flicker.txt onoise_{LEAF_DEVICE}
+noise v(tleaf_tail, tleaf_sense) VTLEAFG dec 5 {low:.6g} {high:.6g}
+setplot noise3
+wrdata tail_leaf.txt inoise_spectrum
 .endc
 """
-    setting.run("flicker", setting.deck("pair leaf noise", body))
+    setting.run("flicker", setting.deck("pair and tail leaf noise", body))
     record = setting.waves("flicker", ["density"])
-    return checked(flicker_corner, record.time, record["density"] ** 2)
+    corner = checked(flicker_corner, record.time, record["density"] ** 2)
+    record = setting.waves("tail_leaf", ["density"])
+    return corner, checked(density_at, record.time, record["density"], OFFSET)
 
 
 def control_voltage(setting, cores):
@@ -242,8 +278,9 @@ def control_record(code, both=False):
 
 
 def control_noise(setting, code):
-    """Offsets and the noise densities (V/sqrt(Hz)) of core A's control voltage
-    and of both cores' mean, both tails on, at the DC operating point.
+    """Offsets and the noise spectra (V/sqrt(Hz)) of core A's control voltage,
+    both cores' mean, the tail line at the tail gates and the buffer's bias
+    VB_BUF, both tails on, at the DC operating point.
 
     The B sources are probes of the bench alone and load nothing. The first
     run keeps every device's share for check_noise_sources.
@@ -251,6 +288,8 @@ def control_noise(setting, code):
     low, high, per_decade = CONTROL_SWEEP
     name = control_record(code)
     both = control_record(code, both=True)
+    line = f"tail_line_{code}"
+    buffer = f"buffer_bias_{code}"
     sweep = f"dec {per_decade} {low:.6g} {high:.6g}"
     body = stimulus(setting, 1, code) + NOISE_INPUT
     body += f"BCTRL ctrl 0 v={control_voltage(setting, ['xana.xca'])}\n"
@@ -265,15 +304,30 @@ print all > {name}_devices.txt
 noise v(ctrl_both) VNOISEIN {sweep}
 setplot noise3
 wrdata {both}.txt onoise_spectrum
+noise v({band.LINE}) VNOISEIN {sweep}
+setplot noise5
+wrdata {line}.txt onoise_spectrum
+noise v({BUFFER_BIAS}) VNOISEIN {sweep}
+setplot noise7
+wrdata {buffer}.txt onoise_spectrum
 .endc
 """
     setting.run(name, setting.deck(f"control-line noise, code {code}", body))
     core_a = setting.waves(name, ["density"])
     cores = setting.waves(both, ["density"])
-    if not np.array_equal(core_a.time, cores.time):
-        raise BenchError(f"{name} and {both} ran at different offsets")
+    tail_line = setting.waves(line, ["density"])
+    buffer_bias = setting.waves(buffer, ["density"])
+    for record in (cores, tail_line, buffer_bias):
+        if not np.array_equal(core_a.time, record.time):
+            raise BenchError(f"the noise runs of code {code} ran at different offsets")
     checked_count = check_noise_sources(setting.folder / f"{name}_devices.txt", macro_devices(setting))
-    return core_a.time, core_a["density"], cores["density"], checked_count
+    spectra = {
+        "core_a": core_a["density"],
+        "cores": cores["density"],
+        "line": tail_line["density"],
+        "buffer_bias": buffer_bias["density"],
+    }
+    return core_a.time, spectra, checked_count
 
 
 def subcircuits(texts):
@@ -401,34 +455,74 @@ def leeson_term(setting, code, corner):
     }
 
 
+def tail_gain(setting, code):
+    """K_tail at the output in Hz/V in one code at VTUNE 0.55 V, from settled
+    runs with a bench current each way into the tail line on the diode's side
+    of its filter, and the two levels of the line at the tail gates."""
+    levels, frequencies = [], []
+    for sign, prefix in ((-1, "tail_down"), (1, "tail_up")):
+        frequencies.append(band.settled_frequencies(setting, [(code, VTUNE)], prefix, sign * LINE_CURRENT)[(code, VTUNE)])
+        record = setting.waves(band.record_name(prefix, code, VTUNE) + "_line", ["line"])
+        levels.append(float(np.mean(record["line"][record.time >= band.SETTLE - band.WINDOW])))
+    return checked(pushing_gain, frequencies, levels), levels
+
+
 def bench(setting):
     densities = {code: noise_density(setting, code, VTUNE) for code in CODES}
     setting.run_together([oscillation_deck(setting, code, densities[code]) for code in CODES])
     gains = tuning_gains(setting)
-    corner = pair_flicker(setting)
+    corner, tail_device = leaf_noise(setting)
 
-    results = {}
+    results, lines, buffer_bias = {}, {}, {}
     for code in CODES:
         leeson, figures = leeson_term(setting, code, corner)
-        offsets, core_a, cores, devices = control_noise(setting, code)
-        v_ctrl = checked(density_at, offsets, core_a, OFFSET)
+        offsets, spectra, devices = control_noise(setting, code)
+        lines[code] = checked(density_at, offsets, spectra["line"], OFFSET)
+        buffer_bias[code] = checked(density_at, offsets, spectra["buffer_bias"], OFFSET)
+        v_ctrl = checked(density_at, offsets, spectra["core_a"], OFFSET)
         control = checked(control_dbc, OFFSET, gains[code], v_ctrl)
         results[code] = {
-            "pn_1mhz_dbc": checked(total_dbc, leeson, control),
+            "pn_leeson_ctrl_dbc": checked(total_dbc, leeson, control),
             "pn_leeson_dbc": leeson,
             "pn_ctrl_dbc": control,
             "v_ctrl_nv": v_ctrl * 1e9,
-            "v_ctrl_both_nv": checked(density_at, offsets, cores, OFFSET) * 1e9,
+            "v_ctrl_both_nv": checked(density_at, offsets, spectra["cores"], OFFSET) * 1e9,
             "kvco_ghz_per_v": gains[code] / 1e9,
             **figures,
         }
 
-    worst, _ = checked(worst_code, {code: result["pn_1mhz_dbc"] for code, result in results.items()})
+    # The tail line's term is read in the code whose Leeson term is worse,
+    # and that code must stay the worse one once the term is added.
+    worst, _ = checked(worst_code, {code: result["pn_leeson_dbc"] for code, result in results.items()})
+    gain, levels = tail_gain(setting, worst)
+    v_tail = checked(mean_gate_density, lines[worst], tail_device, TAIL_DEVICES)
+    tail = checked(pushing_dbc, OFFSET, gain, v_tail)
+    total = checked(total_dbc, results[worst]["pn_leeson_dbc"], results[worst]["pn_ctrl_dbc"], tail)
+    for code, result in results.items():
+        if code != worst and result["pn_leeson_ctrl_dbc"] > total:
+            raise BenchError(
+                f"code {code} reads {result['pn_leeson_ctrl_dbc']:.2f} dBc/Hz without its tail term, "
+                f"above {total:.2f} in code {worst} with it"
+            )
+
+    buffer_term = checked(pushing_dbc, OFFSET, BUFFER_BIAS_PUSHING, buffer_bias[worst])
+    if buffer_term > UNCOUNTED:
+        raise BenchError(f"VB_BUF's term is {buffer_term:.1f} dBc/Hz, above {UNCOUNTED:.0f}, and is not in the sum")
+
     per_code = {
         pattern.format(code): results[code][name] for code in CODES for name, pattern in PER_CODE.items()
     }
     report(
+        pn_1mhz_dbc=total,
         **results[worst],
+        pn_tail_dbc=tail,
+        v_tail_nv=v_tail * 1e9,
+        v_tail_line_nv=lines[worst] * 1e9,
+        v_tail_device_nv=tail_device * 1e9,
+        ktail_ghz_per_v=gain / 1e9,
+        tail_line_step_mv=(levels[1] - levels[0]) * 1e3,
+        v_buffer_bias_nv=buffer_bias[worst] * 1e9,
+        pn_buffer_bias_dbc=buffer_term,
         pn_code=worst,
         pair_leaf_flicker_corner_mhz=corner / 1e6,
         **per_code,

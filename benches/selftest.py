@@ -1,8 +1,8 @@
 """Self-test of the whole circuit: one TEST sequence healthy, one with core B dead.
 
 The healthy run keeps EN low, because TEST must run the cores whatever EN
-is. In the second run the bench pulls core B's tail gate to VSS through 1 ohm,
-which stands for an open tail. The bit that each state should give comes
+is. In the second run the bench holds core B's enable at VSS through 1 ohm,
+so its tail switch never closes, which stands for an open tail. The bit that each state should give comes
 from the tank itself: a state passes when its tank amplitude at the strobe
 is at least half of what the healthy run has in that state.
 """
@@ -44,7 +44,7 @@ def sequence_deck(setting, code, density, name, dead_b):
     body = sources(vdd, 0.55) + pins(vdd, code, enable=dead_b, test=True)
     body += WHOLE + "\n" + noise_sources(setting, density, TANKS) + tran(STOP, STEP)
     if dead_b:
-        body += f"RDEAD {PREFIX}.tailg_b 0 1\n"
+        body += "RDEAD xtop.en_b 0 1\n"
     vectors = [
         f"v({TANKS[0][0]})-v({TANKS[0][1]})",
         f"v({PREFIX}.dout)-v({PREFIX}.dref)",

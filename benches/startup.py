@@ -29,6 +29,7 @@ TANKS = {"a": ("xana.tpa", "xana.tna"), "b": ("xana.tpb", "xana.tnb")}
 
 # The trap's feed inductor carries the whole DC current of its core.
 FEEDS = {"a": "l.xana.xta.lf#branch", "b": "l.xana.xtb.lf#branch"}
+LINE = "xana.tailg"
 
 
 def rising_edge(time, value, level):
@@ -70,13 +71,13 @@ def stimulus(setting, state):
 def state_deck(setting, state, density):
     name = f"startup_{state}"
     tanks = [f"v({positive})-v({negative})" for positive, negative in TANKS.values()]
-    nodes = [node for pair in TANKS.values() for node in pair] + ["en_a", "en_b"]
+    nodes = [node for pair in TANKS.values() for node in pair] + ["en_a", "en_b", LINE]
     body = stimulus(setting, state) + noise_sources(setting, density) + tran(STOP, STEP)
     body += ".save " + " ".join(f"v({node})" for node in nodes) + " " + " ".join(FEEDS.values()) + "\n"
     body += f"""
 .control
 run
-wrdata {name}.txt {' '.join(tanks)} v(en_a) v(en_b) {' '.join(FEEDS.values())}
+wrdata {name}.txt {' '.join(tanks)} v(en_a) v(en_b) {' '.join(FEEDS.values())} v({LINE})
 .endc
 """
     return name, setting.deck(f"start-up, {state}", body)
@@ -113,18 +114,23 @@ def startup_time(time, tank, enable):
 
 
 def measure_state(setting, state):
-    """Figures of one state. Start-up is timed from EN_A or EN_B at the tail-gate drivers.
+    """Figures of one state. Start-up is timed from EN_A or EN_B at the tail switches.
 
     The core current is averaged over whole cycles, and for both cores on it
     is the sum of the two.
     """
-    record = setting.waves(f"startup_{state}", ["tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b"])
+    record = setting.waves(f"startup_{state}", ["tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b", "line"])
     time = record.time
     core = "b" if state == "b" else "a"
     tank = record[f"tank_{core}"]
     enable = checked(rising_edge, time, record[f"en_{core}"], setting.vdd / 2)
     startup, frequency = startup_time(time, tank, enable)
     figures = {f"t80_{state}_ns": startup * 1e9, f"started_{state}": int(frequency is not None)}
+
+    # The tail line settles over tens of microseconds, so any charge that an
+    # enable put on it would still show at the end of the record.
+    figures[f"tail_line_step_mv_{state}"] = 1e3 * float(np.max(np.abs(record["line"] - record["line"][0])))
+
     if frequency is None:
         if state == "both":
             raise BenchError("neither core oscillates with both enabled")

@@ -16,7 +16,10 @@ from .circuit import core_net
 # inner nets by their names in benches.circuit.CORE_NETS
 CORE_DEVICES = {
     "pair": ("TP", "TN", "tail"),
-    "tail": ("tail", "TAILG", "0"),
+    "tail": ("leg", "TAILG", "0"),
+    "tail_switch": ("tail", "EN", "leg"),
+    "steering_switch": ("dump", "enb", "leg"),
+    "dummy_load": ("VDD", "VDD", "dump"),
     "varactor_p": ("vs", "gp"),
     "varactor_n": ("vs", "gn"),
     "bank_0": ("s0p", "B0", "s0n"),
@@ -35,7 +38,9 @@ def core_nodes(setting, prefix, core):
     outer = {
         "TP": f"{prefix}.tp{core}",
         "TN": f"{prefix}.tn{core}",
-        "TAILG": f"{prefix}.tailg_{core}",
+        "TAILG": f"{prefix}.tailg",
+        "EN": f"{above}en_{core}",
+        "VDD": "vdd",
         "B0": f"{above}b0",
         "B1": f"{above}b1",
         "B2": f"{above}b2",

@@ -7,7 +7,12 @@ import pya
 # Device sizes in um, by schematic instance; the second half of each matched pair is the same
 SIZES = {
     "x1.M1": dict(w=50, l=0.13, ng=25),
-    "x2.M1": dict(w=32, l=0.3, ng=16),
+    "x2.M1": dict(w=256, l=2.4, ng=64),
+    "x2.M2": dict(w=128, l=0.13, ng=32),
+    "x2.M3": dict(w=128, l=0.13, ng=32),
+    "x2.M4": dict(w=48, l=0.13, ng=12),
+    "x2.M5": dict(w=2, l=0.13, ng=1),
+    "x2.M6": dict(w=1, l=0.13, ng=1),
     "x2.C1": dict(w=25, l=25),
     "x3.C1": dict(w=29.5, l=29.5),
     "x3.R1": dict(w=0.5, l=20),
@@ -23,6 +28,8 @@ SIZES = {
     "x4.R1": dict(w=0.5, l=20),
 }
 BITS = [("x4.C1", "x4.M1"), ("x4.C3", "x4.M2"), ("x4.C5", "x4.M3")]
+# units of the tail leg: four fingers of x2.M1 and two each of x2.M2 and x2.M3
+UNITS = 16
 # sections of the gate feed line, x3.R4 to x3.R23
 LINE_SECTIONS = 20
 OUTPUT = "build/gds/vco_core.gds"
@@ -30,7 +37,7 @@ OUTPUT = "build/gds/vco_core.gds"
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29,
     "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125,
-    "TopMetal1": 126, "MIM": 36,
+    "TopMetal1": 126, "MIM": 36, "NWell": 31,
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # size, space and the metal overlap kept on every side
@@ -203,20 +210,20 @@ def resistor(name, params, x, y, right=False):
     return sorted(shapes["Metal1"], key=lambda box: box.center().x)
 
 
-def riser(x, y):
-    """Pads and vias from a Via1 up to Metal5 at one point."""
-    for metal, cut in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
-        rect(metal, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-        via(cut, x, y)
+def riser(x, y, level=5):
+    """Pads and vias from a Via1 up to Metal<level> at one point."""
+    for number in range(2, level):
+        rect(f"Metal{number}", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+        via(f"Via{number}", x, y)
 
 
 def top_via(x, y):
     rect("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
-# Floor plan: the pair and the tail device in one substrate ring on the axis, a coupling
-# capacitor on each side of the ring, the tail capacitor above both and the band bank
-# below them. TP stays left of the axis and TN right of it, on Metal5 and TopMetal1.
+# Floor plan: the pair in a substrate ring on the axis, a coupling capacitor on each side
+# of the ring, the tail capacitor above both between the halves of the tail leaf, and the
+# band bank below them. TP stays left of the axis and TN right of it, on Metal5 and TopMetal1.
 
 # Cross pair: two columns of horizontal fingers across the axis. The right column is the
 # left one mirrored with the devices swapped, so TP and TN see the same wiring, and each
@@ -241,9 +248,10 @@ riser_x = {True: outer_edge + 0.29, False: inner_edge - 0.29}
 track = {outer_side: (x - 0.1, x + 0.1) for outer_side, x in riser_x.items()}
 landing_x = riser_x[True]
 
-tail = SIZES["x2.M1"]
-tail_length = nmos_length(tail)
-ring_inner = max(tail_length / 2, outer_edge + 0.46) + 0.7
+# The ring opening is 12.6 um across and 3.6 um above the pair, room the tail landing does
+# not fill. The coupling capacitors and tank straps are placed from the ring, so a smaller
+# one would move them and shift the band.
+ring_inner = 6.29
 ring_width = 0.78
 ring_bottom = 0.0
 cursor = pair_bottom = ring_bottom + ring_width + 0.5
@@ -308,25 +316,16 @@ for side in (-1, 1):
     x = side * tail_x
     rect("Metal2", x - 0.15, min(tail_y) - 0.1, x + 0.15, pair_top + 1.4)
 
-# Tail device above the pair: drains down to the tail bus, sources up to the VSS bus
-active, strips, gates = mos(tail, -tail_length / 2, pair_top + 0.6)
-tail_bus = (active.bottom + 0.15, active.bottom + 0.75)
-vss_bus = (active.top - 0.75, active.top - 0.15)
-for index, strip in enumerate(strips):
-    via1_on_strip(strip.center().x, sum(vss_bus if index % 2 == 0 else tail_bus) / 2, vertical=True)
-rect("Metal2", active.left, tail_bus[0], active.right, tail_bus[1])
-rect("Metal2", -ring_inner - 0.6, vss_bus[0], ring_inner + 0.6, vss_bus[1])
+# Tail landing above the pair: the sources' strips meet on Metal2 and rise on the axis to TopMetal1
+tail_bus = (pair_top + 0.75, pair_top + 1.35)
+rect("Metal2", -tail_x - 0.15, tail_bus[0], tail_x + 0.15, tail_bus[1])
 riser(0, sum(tail_bus) / 2)
-tail_via_y = active.top
+tail_via_y = pair_top + 2.6
 rect("Metal5", -0.4, sum(tail_bus) / 2 - 0.195, 0.4, tail_via_y + 0.31)
 top_via(0, tail_via_y)
-tail_gate = gate_strap(gates, 1, active.top, vertical_fingers=True)
-tailg_y = tail_gate.center().y
-tailg_x = tail_gate.left + 0.3
-via1_on_strip(tailg_x, tailg_y, vertical=False)
-ring_top = tail_gate.top + 0.6
+ring_top = pair_top + 3.57
 
-# Substrate ring around the pair and the tail device
+# Substrate ring around the pair
 for box in (
     (-ring_inner - ring_width, ring_bottom, ring_inner + ring_width, ring_bottom + ring_width),
     (-ring_inner - ring_width, ring_top, ring_inner + ring_width, ring_top + ring_width),
@@ -337,7 +336,6 @@ for box in (
 for side in (-1, 1):
     x = side * (ring_inner + ring_width / 2)
     rect("Metal1", x - 0.25, ring_bottom + 0.14, x + 0.25, ring_top + ring_width - 0.14)
-    via_fill("Via1", x - 0.3, vss_bus[0], x + 0.3, vss_bus[1])
 label("Metal1", "VSS", -ring_inner - ring_width / 2, pair_middle - 4.0)
 
 # Coupling capacitors beside the ring, centred on the pair
@@ -358,7 +356,7 @@ tail_shapes = mim(tail_cap, -tail_cap["w"] / 2, tail_floor)
 tail_top_plate = tail_shapes["TopMetal1"][0]
 for side in (-1, 1):
     x = side * (ring_inner + ring_width / 2)
-    rect("Metal1", x - 0.3, ring_top + 0.14, x + 0.3, tail_floor)
+    rect("Metal1", x - 0.3, ring_top + 0.14, x + 0.3, tail_floor + 0.5)
     # the stack passes beside a coupling capacitor's bottom plate, so it starts above it
     stack(x - 0.3, max(ring_top + 0.14, var_plate.top + 0.3), x + 0.3, tail_floor, 1, 5)
 rect("TopMetal1", -0.82, tail_via_y - 0.82, 0.82, tail_top_plate.bottom + 1.0)
@@ -488,14 +486,14 @@ for side in (-1, 1):
 rect("Metal3", vs_down[-1][0] - 0.25, vs_y[0], vs_down[1][0] + 0.25, vs_y[1])
 rect("Metal2", -edge_column - 0.4, vb_var_y[0], edge_column + 0.4, vb_var_y[1])
 
-# substrate ties: the rail, a strip up each side and one down from each ring corner
+# substrate ties: the rail, a strip up each side to the tail leaf's frame and one down from each ring corner
 rail_outer = max(edge_column + 1.2, bleed_inner + bleed["l"] + 2.0)
 ptap(-rail_outer - ring_width, rail[0], rail_outer + ring_width, rail[1])
 for side in (-1, 1):
     x1 = side * rail_outer
-    ptap(min(x1, x1 + side * ring_width), rail[1], max(x1, x1 + side * ring_width), var_plate.top)
+    ptap(min(x1, x1 + side * ring_width), rail[1], max(x1, x1 + side * ring_width), tail_floor)
     x = side * (rail_outer + ring_width / 2)
-    rect("Metal1", x - 0.25, rail[0] + 0.14, x + 0.25, var_plate.top - 0.14)
+    rect("Metal1", x - 0.25, rail[0] + 0.14, x + 0.25, tail_floor + 0.64)
     x1 = side * ring_inner
     ptap(min(x1, x1 + side * ring_width), rail[1], max(x1, x1 + side * ring_width), ring_bottom)
     x = side * (ring_inner + ring_width / 2)
@@ -503,10 +501,220 @@ for side in (-1, 1):
 for side, far in bleeder_heads:
     rect("Metal1", far.center().x, far.bottom, side * (rail_outer + 0.2), far.top)
 
-# VDD has no device in the core; its pin sits beside the rail
-cell_bottom = rail[0] - 1.6
-rect("Metal3", rail_outer - 1.0, cell_bottom, rail_outer, rail[0] - 0.6)
-label("Metal3", "VDD", rail_outer - 0.5, rail[0] - 1.1)
+# Tail leaf: a frame of substrate ties above the coupling capacitors, with the tail capacitor
+# between its two halves and the dummy load and inverter under that capacitor. Each half
+# mirrors the other about the axis and holds eight units in four columns and two tiers; a
+# unit is a steering switch piece, four tail fingers and a series switch piece on one leg
+# strap. The tiers face each other across the tail bus.
+units = {name: dict(SIZES[name], w=SIZES[name]["w"] / UNITS, ng=SIZES[name]["ng"] // UNITS)
+         for name in ("x2.M1", "x2.M2", "x2.M3")}
+widths = {params["w"] / params["ng"] for params in units.values()}
+if len(widths) != 1 or any(SIZES[name]["ng"] % UNITS for name in units):
+    raise RuntimeError("the tail leg's units need whole fingers of one width")
+column_width = widths.pop()
+tap_gap = 0.4
+strap_zone = 0.92
+TIERS = [("x2.M3", "x2.M1", "x2.M2"), ("x2.M2", "x2.M1", "x2.M3")]
+
+# columns from the outer tie inward, as the tie-side edge's distance from the axis and the
+# step into the column; a pair of columns shares a strap zone, and a tie column parts the pairs
+ties = [(rail_outer, rail_outer + ring_width)]
+columns = []
+zones = []
+edge_d = rail_outer - tap_gap
+for _ in range(2):
+    zones.append((edge_d - column_width - strap_zone, edge_d - column_width))
+    columns += [(edge_d, -1), (zones[-1][0] - column_width, 1)]
+    edge_d = zones[-1][0] - column_width - tap_gap
+    ties.append((edge_d - ring_width, edge_d))
+    edge_d -= ring_width + tap_gap
+if 2 * len(TIERS) * len(columns) != UNITS:
+    raise RuntimeError("the leaf's columns do not hold the tail leg's units")
+leaf_inner = ties[-1][0]
+
+# Bands and tiers from the bottom: steering gate line and dump bus, tier, tail bus and enable
+# line, tier, dump bus and steering gate line
+leaf_floor = tail_floor
+y = leaf_floor + ring_width + 0.3
+enb_lines = [(y, y + 0.4)]
+dump_buses = [(y + 0.7, y + 1.7)]
+y += 2.2
+tiers = []
+for index, names in enumerate(TIERS):
+    pieces = []
+    for name in names:
+        pieces.append((name, y))
+        y += nmos_length(units[name]) + 0.5
+    tiers.append(pieces)
+    if index == 0:
+        tail_line = (y, y + 1.0)
+        en_line = (y + 1.3, y + 1.7)
+        y += 2.0
+dump_buses.append((y, y + 1.0))
+enb_lines.append((y + 1.3, y + 1.7))
+leaf_top = y + 2.0
+centres = [pieces[1][1] + nmos_length(units["x2.M1"]) / 2 for pieces in tiers]
+tailg_lines = [(centre - 0.2, centre + 0.2) for centre in centres]
+leg_lines = [(centre + 2.8, centre + 3.2) for centre in centres]
+
+# Units: leg strips on slot a, switch outputs on slot b, source strips out to the tie
+SLOT_A, SLOT_B = (0.4, 1.6), (2.2, 3.2)
+gate_spans = {}
+for side in (-1, 1):
+    for number, (tie_d, step) in enumerate(columns):
+        tie_x, inward = side * tie_d, side * step
+        left = min(tie_x, tie_x + inward * column_width)
+        orientation = pya.DTrans.R90 if inward > 0 else pya.DTrans.M45
+        for tier, pieces in enumerate(tiers):
+            legs = []
+            for name, bottom in pieces:
+                active, strips, gates = mos(units[name], left, bottom, orientation)
+                gate_spans[side, number // 2, tier, name] = (gates[0].bottom - 0.1, gates[-1].top + 0.1)
+                outputs = []
+                for index, strip in enumerate(strips):
+                    y = strip.center().y
+                    role = ("LEG", "VSS")[index % 2] if name == "x2.M1" else ("OUT", "LEG")[index % 2]
+                    if role == "VSS":
+                        rect("Metal1", tie_x - inward * (tap_gap + 0.3), strip.bottom, tie_x + inward * 0.3, strip.top)
+                        continue
+                    for offset in ((0.7, 1.3) if role == "LEG" else (2.45, 2.95)):
+                        via1_on_strip(tie_x + inward * offset, y, vertical=False)
+                    (legs if role == "LEG" else outputs).append(y)
+                if outputs:
+                    bus = tail_line if name == "x2.M2" else dump_buses[tier]
+                    rect("Metal2", tie_x + inward * SLOT_B[0], min(bus[0], min(outputs) - 0.2),
+                         tie_x + inward * SLOT_B[1], max(bus[1], max(outputs) + 0.2))
+            rect("Metal2", tie_x + inward * SLOT_A[0], min(legs) - 0.2, tie_x + inward * SLOT_A[1], max(legs) + 0.2)
+            via("Via2", tie_x + inward * sum(SLOT_A) / 2, sum(leg_lines[tier]) / 2)
+
+# Gate straps: one poly strap across each zone and piece, out to its line on Metal3
+for (side, zone, tier, name), (y1, y2) in gate_spans.items():
+    x1, x2 = sorted((side * zones[zone][0], side * zones[zone][1]))
+    middle = (x1 + x2) / 2
+    rect("GatPoly", x1 + 0.12, y1, x2 - 0.12, y2)
+    contacts_along(middle - 0.08, y1 + 0.07, middle + 0.08, y2 - 0.07)
+    rect("Metal1", middle - 0.08, y1 + 0.02, middle + 0.08, y2 - 0.02)
+    y = sum(tailg_lines[tier]) / 2 if name == "x2.M1" else (y1 + y2) / 2
+    via1_on_strip(middle, y, vertical=True)
+    riser(middle, y, level=3)
+    if name != "x2.M1":
+        line = en_line if name == "x2.M2" else enb_lines[tier]
+        rect("Metal3", middle - 0.195, min(y - 0.195, line[0]), middle + 0.195, max(y + 0.195, line[1]))
+
+# Frame and tie columns
+frame = rail_outer + ring_width
+ptap(-frame, leaf_floor, frame, leaf_floor + ring_width)
+ptap(-frame, leaf_top, frame, leaf_top + ring_width)
+for side in (-1, 1):
+    for tie in ties:
+        x1, x2 = sorted((side * tie[0], side * tie[1]))
+        ptap(x1, leaf_floor + ring_width, x2, leaf_top)
+        rect("Metal1", x1 + 0.14, leaf_floor + 0.14, x2 - 0.14, leaf_top + ring_width - 0.14)
+
+# Lines across the leaf: tail gate and enable out to the left edge, the rest across both halves
+zone_reach = max(zones[0]) - strap_zone / 2 + 0.2
+slot_a_reach = max(tie_d + step * offset for tie_d, step in columns for offset in SLOT_A)
+slot_b_reach = max(tie_d + step * offset for tie_d, step in columns for offset in SLOT_B)
+for line in (tailg_lines[0], en_line):
+    rect("Metal3", -frame, line[0], zone_reach, line[1])
+for line in (tailg_lines[1], *enb_lines):
+    rect("Metal3", -zone_reach, line[0], zone_reach, line[1])
+for line in leg_lines:
+    rect("Metal3", -slot_a_reach, line[0], slot_a_reach, line[1])
+for bus in dump_buses:
+    rect("Metal2", -slot_b_reach, bus[0], slot_b_reach, bus[1])
+
+# Tail bus up to TopMetal1 beside the tail capacitor and across to its top plate
+tail_plate_edge = tail_shapes["Metal5"][0].right
+for side in (-1, 1):
+    x1, x2 = side * (tail_plate_edge + 0.8), side * (tail_plate_edge + 2.4)
+    rect("Metal2", x1, tail_line[0], side * slot_b_reach, tail_line[1])
+    stack(x1, tail_line[0], x2, tail_line[1], 2, 5)
+    for offset in (1.2, 2.04):
+        top_via(side * (tail_plate_edge + offset), sum(tail_line) / 2)
+    rect("TopMetal1", side * (tail_top_plate.right - 0.5), sum(tail_line) / 2 - 0.82,
+         side * (tail_plate_edge + 2.7), sum(tail_line) / 2 + 0.82)
+
+# inner tie columns to the tail capacitor's bottom plate
+for side in (-1, 1):
+    for centre in centres:
+        x1, x2 = side * (leaf_inner + 0.14), side * (leaf_inner + ring_width - 0.14)
+        stack(x1, centre - 4.0, x2, centre - 3.0, 1, 5)
+        rect("Metal5", side * (tail_plate_edge - 0.2), centre - 4.0, x2, centre - 3.0)
+
+# Dummy load on the axis above the lower dump bus: diode from VDD, gate strap on the VDD bus
+load = SIZES["x2.M4"]
+load_length = nmos_length(load)
+active, strips, gates = mos(load, -load_length / 2, dump_buses[0][1] + 0.5)
+strap = gate_strap(gates, 1, active.top, vertical_fingers=True)
+for index, strip in enumerate(strips):
+    x = strip.center().x
+    if index % 2:
+        via1_on_strip(x, active.top - 0.35, vertical=True)
+        via1_on_strip(x, active.top - 0.85, vertical=True)
+        via1_on_strip(x, strap.center().y, vertical=False)
+    else:
+        via1_on_strip(x, active.bottom + 0.35, vertical=True)
+        via1_on_strip(x, active.bottom + 0.85, vertical=True)
+rect("Metal2", active.left, dump_buses[0][1] - 0.1, active.right, active.bottom + 1.1)
+vdd_bus = (active.top - 1.1, active.top + 0.5)
+rect("Metal2", active.left, vdd_bus[0], active.right, vdd_bus[1])
+
+# VDD strap on Metal4 from the load to the pin on the top edge
+stack(-1.0, vdd_bus[0], 1.0, vdd_bus[1], 2, 4)
+rect("Metal4", -1.0, vdd_bus[0], 1.0, leaf_top + ring_width)
+label("Metal4", "VDD", 0, leaf_top + ring_width - 0.5)
+
+# Inverter above the enable line: nmos, joined gates, pmos and its well tie in a column
+inverter_x = -load_length / 2 - 5.8
+inverter_y = en_line[1] + 1.6
+pmos_y = inverter_y + 2.4
+place("nmos", dict(SIZES["x2.M6"], model="sg13_lv_nmos"), inverter_x, inverter_y)
+place("pmos", dict(SIZES["x2.M5"], model="sg13_lv_pmos"), inverter_x, pmos_y)
+place("ntap1", dict(w=1.0, l=1.0), inverter_x - 0.1, pmos_y + 2.5)
+rect("NWell", inverter_x - 0.31, pmos_y - 0.31, inverter_x + 1.12, pmos_y + 3.74)
+gate_y = inverter_y + 1.7
+rect("GatPoly", inverter_x + 0.34, inverter_y + 1.18, inverter_x + 0.47, pmos_y - 0.18)
+rect("GatPoly", inverter_x - 0.36, gate_y - 0.18, inverter_x + 0.47, gate_y + 0.18)
+rect("Cont", inverter_x - 0.28, gate_y - 0.08, inverter_x - 0.12, gate_y + 0.08)
+# enable in from the line below
+rect("Metal1", inverter_x - 1.2, gate_y - 0.145, inverter_x - 0.07, gate_y + 0.145)
+via("Via1", inverter_x - 0.95, gate_y)
+riser(inverter_x - 0.95, gate_y, level=3)
+rect("Metal3", inverter_x - 1.145, en_line[0], inverter_x - 0.755, gate_y + 0.195)
+# output drains to the steering gate join
+steering_x = inverter_x + 2.5
+rect("Metal1", inverter_x + 0.58, inverter_y, inverter_x + 0.74, pmos_y + 2.0)
+rect("Metal1", inverter_x + 0.58, gate_y - 0.145, inverter_x + 1.6, gate_y + 0.145)
+via("Via1", inverter_x + 1.35, gate_y)
+rect("Metal2", inverter_x + 1.155, gate_y - 0.195, steering_x, gate_y + 0.195)
+riser(steering_x, gate_y, level=4)
+# sources: nmos down to the capacitor's bottom plate, pmos up to its well tie and the VDD strap
+rect("Metal1", inverter_x + 0.07, inverter_y - 0.3, inverter_x + 0.23, inverter_y + 0.5)
+stack(inverter_x - 0.35, inverter_y - 1.0, inverter_x + 0.45, inverter_y - 0.2, 1, 5)
+rect("Metal1", inverter_x + 0.07, pmos_y + 1.5, inverter_x + 0.23, pmos_y + 2.6)
+via("Via1", inverter_x + 0.4, pmos_y + 3.0)
+rect("Metal2", inverter_x + 0.2, pmos_y + 2.8, 0.0, pmos_y + 3.2)
+riser(0.0, pmos_y + 3.0, level=4)
+
+# Joins on Metal4 under and above the tail capacitor: steering gate lines, dump buses, legs, tail gate lines
+rect("Metal4", steering_x - 0.3, enb_lines[0][0], steering_x + 0.3, enb_lines[1][1])
+for line in enb_lines:
+    via_fill("Via3", steering_x - 0.3, line[0], steering_x + 0.3, line[1])
+dump_x = load_length / 2 + 2.8
+for bus in dump_buses:
+    stack(dump_x - 0.5, bus[0], dump_x + 0.5, bus[1], 2, 4)
+rect("Metal4", dump_x - 0.5, dump_buses[0][0], dump_x + 0.5, dump_buses[1][1])
+# The leg lines and their join carry only the units' mismatch current, and they are where
+# a trim splits the leg into segments.
+leg_x = (steering_x - 1.0) / 2
+rect("Metal4", leg_x - 0.3, leg_lines[0][0], leg_x + 0.3, leg_lines[1][1])
+for line in leg_lines:
+    via_fill("Via3", leg_x - 0.3, line[0], leg_x + 0.3, line[1])
+tailg_x = dump_x + 3.0
+rect("Metal4", tailg_x - 0.3, tailg_lines[0][0], tailg_x + 0.3, tailg_lines[1][1])
+for line in tailg_lines:
+    via_fill("Via3", tailg_x - 0.3, line[0], tailg_x + 0.3, line[1])
 
 # Gate feed line below the rail: twenty rhigh sections in a serpentine, from VM (the feed
 # bus above) at the top row down to the VB_VAR pin at the bottom row
@@ -515,7 +723,7 @@ section_params = dict(w=section["w"], l=section["l"], b=0, model="res_rhigh")
 probe = layout.create_cell("rhigh", "SG13_dev", {key: (microns(value) if key in ("w", "l") else str(value))
                                                  for key, value in section_params.items()})
 section_box = probe.dbbox().transformed(pya.DTrans(pya.DTrans.R90))
-row_y = cell_bottom - 1.0 - section_box.height()
+row_y = rail[0] - 2.6 - section_box.height()
 rows = []
 for index in range(LINE_SECTIONS):
     shapes = place("rhigh", section_params, -section_box.width() / 2, row_y, pya.DTrans.R90, "cell")
@@ -536,13 +744,13 @@ last_joint = 1 if (LINE_SECTIONS - 2) % 2 == 0 else 0
 pin_head = rows[-1][1 - last_joint]
 label("Metal1", "VB_VAR", pin_head.center().x, pin_head.center().y)
 
-# Control pins out to the cell's edges: the band bits down the axis, TAILG to the left
+# Control pins on the cell's edges: the band bits down the axis, TAILG and EN on the left
 edge = top.dbbox()
 for bit, b_top in enumerate(b_tops):
     rect("Metal4", B_X[bit] - 0.15, edge.bottom, B_X[bit] + 0.15, b_top)
     label("Metal4", f"B{bit}", B_X[bit], edge.bottom + 0.3)
-rect("Metal2", edge.left, tailg_y - 0.15, tailg_x + 0.145, tailg_y + 0.15)
-label("Metal2", "TAILG", edge.left + 0.3, tailg_y)
+label("Metal3", "TAILG", edge.left + 0.3, sum(tailg_lines[0]) / 2)
+label("Metal3", "EN", edge.left + 0.3, sum(en_line) / 2)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

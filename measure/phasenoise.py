@@ -1,4 +1,4 @@
-"""Phase-noise estimate from Leeson's equation, the control line's noise and a .noise run."""
+"""Phase-noise estimate from Leeson's equation, the noise of the bias nodes that push the frequency and a .noise run."""
 
 import numpy as np
 
@@ -122,6 +122,59 @@ def control_dbc(offset, kvco, vctrl):
     except ValueError:
         raise MeasureError(f"offsets {offset.shape} and densities {vctrl.shape} do not match") from None
     return _same_shape(values, offset, kvco, vctrl)
+
+
+def pushing_gain(frequencies, voltages):
+    """Pushing gain K = df/dV in Hz/V from a pair of settled runs.
+
+    ``frequencies`` are the two runs' output frequencies in Hz and
+    ``voltages`` the bias node's two levels in volts, in the same order.
+    The sign is kept: the tail line pulls the frequency down as it rises.
+    """
+    frequencies = _pair("frequencies", frequencies)
+    voltages = _pair("voltages", voltages)
+    if np.any(frequencies <= 0):
+        raise MeasureError(f"frequencies must be positive, got {frequencies}")
+    step = voltages[1] - voltages[0]
+    if abs(step) < 1e-6:
+        raise MeasureError(f"the two runs put the node {step * 1e3:.3g} mV apart, too close for a gain")
+    return float((frequencies[1] - frequencies[0]) / step)
+
+
+def _pair(name, values):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} are not numeric: {values!r}") from None
+    if values.shape != (2,) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} must be two finite numbers, got {values!r}")
+    return values
+
+
+def pushing_dbc(offset, gain, density):
+    """Phase noise in dBc/Hz that noise on a bias node makes through its pushing gain.
+
+        L_N(fm) = 20 log10( |K_N| v_N(fm) / (sqrt(2) fm) )
+
+    ``gain`` is K_N in Hz/V at the output, of either sign, and ``density``
+    the node's noise in V/sqrt(Hz) at ``offset`` Hz.
+    """
+    gain = check_finite("pushing gain", gain)
+    if gain == 0:
+        raise MeasureError("a pushing gain of zero gives no term")
+    return control_dbc(offset, abs(gain), density)
+
+
+def mean_gate_density(line, device, devices=2):
+    """Noise density in V/sqrt(Hz) on the mean of ``devices`` gates that share one line.
+
+    The line's own noise ``line`` is common to every gate, while each
+    device's gate-referred noise ``device`` is its own and averages down.
+    """
+    line = check_positive("line noise density", line)
+    device = check_positive("device noise density", device)
+    devices = check_count("device count", devices)
+    return float(np.sqrt(line**2 + device**2 / devices))
 
 
 def total_dbc(*terms):

@@ -60,6 +60,8 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn, kvco);
     parameter real noise_factor = 2.5 from [1:inf);
     parameter real flicker_corner = 12e6 from [0:inf);     // Hz
     parameter real v_ctrl = 10e-9 from (0:inf);            // V/sqrt(Hz), one core's gates against VS at the offset
+    parameter real k_tail = -4.4e9;                        // Hz/V at the output, against the tail gates' line
+    parameter real v_tail = 1.1e-9 from (0:inf);           // V/sqrt(Hz), mean of the tail gates at the offset
     parameter real offset = 1e6 from (0:inf);              // Hz
     parameter integer cores = 2 from [1:inf);
 
@@ -75,7 +77,7 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn, kvco);
     real c_bank, theta, weight, weights, v, c_ss, c_var, c_tank;
     real f_tank, f_out, rate, hold, gain;
     real h1_re, h1_im, h2_re, h2_im, h1, h2;
-    real power, l1, leeson, control;
+    real power, l1, leeson, control, tail;
 
     analog begin
         // band code
@@ -148,6 +150,9 @@ module bitchirp_vco(vtune, b0, b1, b2, freq, phase, h1rej, pn, kvco);
 
         // control line, 20 log10(K_VCO v_ctrl / (sqrt(2) fm)), added in power
         control = pow(gain * v_ctrl / (sqrt(2) * offset), 2);
-        V(pn) <+ 10 * log(pow(10, leeson / 10) + control);
+
+        // tail line, 20 log10(|K_tail| v_tail / (sqrt(2) fm)), added in power
+        tail = pow(k_tail * v_tail / (sqrt(2) * offset), 2);
+        V(pn) <+ 10 * log(pow(10, leeson / 10) + control + tail);
     end
 endmodule

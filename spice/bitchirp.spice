@@ -3,9 +3,9 @@
 * Analog macro without the sequencer: band search and block benches use it.
 .subckt bitchirp_analog VDD VSS IREF VTUNE B0 B1 B2 EN_A EN_B EN_RF VTH STROBE COMP RFOUT
 
-* cores on the shared transformer
-XCA TPA TNA VTUNE VB_VAR B0 B1 B2 TAILG_A VDD VSS vco_core
-XCB TPB TNB VTUNE VB_VAR B0 B1 B2 TAILG_B VDD VSS vco_core
+* cores on the shared transformer, their tail gates on one filtered line
+XCA TPA TNA VTUNE VB_VAR B0 B1 B2 TAILG EN_A VDD VSS vco_core
+XCB TPB TNB VTUNE VB_VAR B0 B1 B2 TAILG EN_B VDD VSS vco_core
 XX TPA TNA CTA TPB TNB CTB xfmr
 XTA CTA VDD trap
 XTB CTB VDD trap
@@ -14,7 +14,7 @@ XTB CTB VDD trap
 XBUF CTA CTB RFOUT VB_BUF EN_RF VDD VSS buffer
 
 * bias
-XBIAS IREF EN_A EN_B EN_RF TAILG_A TAILG_B VB_VAR VB_BUF VB_DET VDD VSS bias
+XBIAS IREF EN_RF TAILG VB_VAR VB_BUF VB_DET VDD VSS bias
 
 * detector on TPA. The three other tank nodes carry dummy detectors,
 * so the four nodes stay loaded alike.
@@ -37,12 +37,11 @@ CW6 CTB VSS 20f
 CW7 RFOUT VSS 10f
 CW8 DOUT VSS 2f
 CW9 DREF VSS 2f
-CW10 TAILG_A VSS 2f
-CW11 TAILG_B VSS 2f
-CW12 VB_VAR VSS 2f
-CW13 VB_BUF VSS 2f
-CW14 VB_DET VSS 2f
-CW15 COMP VSS 2f
+CW10 TAILG VSS 2f
+CW11 VB_VAR VSS 2f
+CW12 VB_BUF VSS 2f
+CW13 VB_DET VSS 2f
+CW14 COMP VSS 2f
 .ends bitchirp_analog
 
 * Whole macro: the analog part, the sequencer and the band pin buffers.

@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
+from benches import model
 from benches.common import BenchError
 from benches.leakage import imbalance
 from benches.leakage_check import CheckError, figures, samples
-from benches.model import CV_SWEEP, control_deck, fit_cv, kvco_spread, smooth_cv
+from benches.model import CV_SWEEP, block_deck, control_deck, fit_cv, kvco_spread, pushing_deck, smooth_cv
 
 KNOWN = (124e-15, -3.3e-15, 9.2e-15, 0.31, 0.067, 4e-15, 0.17, 0.12)
 NAMES = ("cv_base", "cv_slope", "cv_step1", "cv_mid1", "cv_width1", "cv_step2", "cv_mid2", "cv_width2")
@@ -78,12 +79,39 @@ def test_control_deck_holds_both_cores_on_one_bias_block():
     cores = instances(deck, "vco_core")
     (bias,) = instances(deck, "bias")
     assert len(cores) == 2
-    assert {core[3] for core in cores} == {"vtune"} and {core[4] for core in cores} == {bias[7]}
-    assert {core[8] for core in cores} == {bias[5], bias[6]}
+    assert {core[3] for core in cores} == {"vtune"} and {core[4] for core in cores} == {bias[4]}
+    assert {core[8] for core in cores} == {bias[3]} == {"tailg"} and {core[9] for core in cores} == {"en"}
     assert "RVT vtune_source vtune 1k" in deck and "CVT vtune 0 1p" in deck
     assert "VB0 b0 0 1.2" in deck and "VB1 b1 0 0.0" in deck and "VB2 b2 0 1.2" in deck
     assert "BCTRL ctrl 0 v=(v(xca.x3_gp)+v(xca.x3_gn))/2-(v(xca.x3_vs))/1" in deck
     assert "noise v(ctrl) VNOISEIN lin 3 1000000 1001000" in deck
+    assert "noise v(tailg) VNOISEIN lin 3 1000000 1001000" in deck
+
+
+def test_block_deck_biases_the_tail_leaf_at_the_core(monkeypatch):
+    monkeypatch.setattr(model, "pair_leaf", lambda: ".subckt pair_leaf d g s b\n.ends\n")
+    monkeypatch.setattr(model, "leaf", lambda name: f".subckt {name}_leaf t g e vdd vss\n.ends\n")
+    deck = block_deck(DeckSetting, 3, 12e9, 1e6)
+    (tail_leaf,) = instances(deck, "tail_leaf")
+    assert tail_leaf[1:6] == ["tleaf_tail", "tleaf_gate", "vdd", "vdd", "0"]
+    assert "RTLEAF tleaf_tail tleaf_sense 1 noisy=0" in deck
+    lines = deck.splitlines()
+    assert lines.index("let tleaf_gate = v(tailg)") < lines.index("alter vtleafg dc = $&tleaf_gate")
+    assert "let leaf_source = v(xcore.tail)" in lines and "alter vtleaft dc = $&leaf_source" in lines
+    noise = lines.index("noise v(tleaf_tail, tleaf_sense) VTLEAFG lin 3 1000000 1001000")
+    assert lines[noise + 2] == "let v_device = inoise_spectrum[0]"
+
+
+@pytest.mark.parametrize("current", [-20e-6, 20e-6])
+def test_pushing_deck_feeds_the_tail_line(current):
+    name, deck = pushing_deck(DeckSetting, 2, current, "model_tail")
+    cores = instances(deck, "vco_core")
+    (bias,) = instances(deck, "bias")
+    assert name == "model_tail" and len(cores) == 2 and len(instances(deck, "trap")) == 2
+    assert {core[8] for core in cores} == {bias[3]} and {core[9] for core in cores} == {"vdd"}
+    assert f"ILINE 0 xbias.tailline dc {current:.6g}" in deck
+    assert "VB0 b0 0 0.0" in deck and "VB1 b1 0 1.2" in deck
+    assert "wrdata model_tail.txt v(tpa)-v(tna) v(tailg)" in deck
 
 
 # tap imbalance

@@ -4,7 +4,15 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, coupled_cores, leeson_dbc, noise_factor, refer_to_harmonic
-from measure.phasenoise import control_dbc, density_at, total_dbc, worst_code
+from measure.phasenoise import (
+    control_dbc,
+    density_at,
+    mean_gate_density,
+    pushing_dbc,
+    pushing_gain,
+    total_dbc,
+    worst_code,
+)
 
 REFERENCE = dict(
     offset=1e6,
@@ -169,3 +177,55 @@ def test_worst_code_in_either_order():
     for bad in ({}, {0: np.nan, 7: -95.0}, {0: "x"}):
         with pytest.raises(MeasureError):
             worst_code(bad)
+
+
+# The tail line on the quiet varactor bias at tt: 24.130 and 24.035 GHz for a
+# 24 mV rise of the line, 21.7 nV/sqrt(Hz) at 1 MHz.
+def test_pushing_gain_keeps_its_sign():
+    gain = pushing_gain([24.130e9, 24.035e9], [0.680, 0.704])
+    assert gain == pytest.approx(-3.958e9, rel=1e-3)
+    assert pushing_gain([24.035e9, 24.130e9], [0.704, 0.680]) == pytest.approx(gain, rel=1e-12)
+
+
+def test_pushing_term_known_answer():
+    assert pushing_dbc(1e6, -3.9e9, 21.7e-9) == pytest.approx(-84.46, abs=0.01)
+    assert pushing_dbc(1e6, 3.9e9, 21.7e-9) == pytest.approx(-84.46, abs=0.01)
+    assert pushing_dbc(1e6, -3.9e9, 2.0e-9) == pytest.approx(-105.2, abs=0.05)
+    # twice the gain or the density is 6 dB
+    assert pushing_dbc(1e6, -7.8e9, 21.7e-9) - pushing_dbc(1e6, -3.9e9, 21.7e-9) == pytest.approx(6.02, abs=0.01)
+
+
+def test_mean_gate_density():
+    # a line of 0.8 nV and two devices of 2.2 nV each
+    assert mean_gate_density(0.8e-9, 2.2e-9) == pytest.approx(math.sqrt(0.64 + 2.42) * 1e-9, rel=1e-9)
+    assert mean_gate_density(1e-9, 2e-9, devices=1) == pytest.approx(math.sqrt(5) * 1e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "frequencies, voltages",
+    [
+        ([24.1e9], [0.68, 0.70]),
+        ([24.1e9, float("nan")], [0.68, 0.70]),
+        ([24.1e9, 24.0e9], [0.68, 0.68]),
+        ([24.1e9, -24.0e9], [0.68, 0.70]),
+        (["24.1e9", "x"], [0.68, 0.70]),
+    ],
+)
+def test_pushing_gain_rejects_bad_runs(frequencies, voltages):
+    with pytest.raises(MeasureError):
+        pushing_gain(frequencies, voltages)
+
+
+@pytest.mark.parametrize(
+    "offset, gain, density",
+    [(1e6, 0.0, 2e-9), (1e6, float("nan"), 2e-9), (1e6, -3.9e9, -2e-9), (0.0, -3.9e9, 2e-9)],
+)
+def test_pushing_term_rejects_bad_input(offset, gain, density):
+    with pytest.raises(MeasureError):
+        pushing_dbc(offset, gain, density)
+
+
+@pytest.mark.parametrize("line, device", [(0.0, 2e-9), (1e-9, float("inf")), (None, 2e-9)])
+def test_mean_gate_density_rejects_bad_input(line, device):
+    with pytest.raises(MeasureError):
+        mean_gate_density(line, device)

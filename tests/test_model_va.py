@@ -8,7 +8,7 @@ from benches.chirp import linearity
 from benches.common import ROOT, BenchError
 from benches.model_va import PARAMETERS, band_code, chirp, evaluate, parameter_defaults, read_parameters
 from measure import coupled_cores, leeson_dbc, refer_to_harmonic
-from measure.phasenoise import control_dbc, total_dbc
+from measure.phasenoise import control_dbc, pushing_dbc, total_dbc
 
 CASE = ROOT / "tests/cases/model_parameters_tt.txt"
 
@@ -156,16 +156,17 @@ def expected_phase_noise(parameters, f_out, kvco, temperature):
         flicker_corner=parameters["flicker_corner"],
     )
     leeson = coupled_cores(refer_to_harmonic(single), int(parameters["cores"]))
-    return leeson, control_dbc(parameters["offset"], kvco, parameters["v_ctrl"])
+    control = control_dbc(parameters["offset"], kvco, parameters["v_ctrl"])
+    return leeson, control, pushing_dbc(parameters["offset"], parameters["k_tail"], parameters["v_tail"])
 
 
 @pytest.mark.parametrize("temperature", [27.0, 105.0])
-def test_phase_noise_is_leeson_plus_the_control_line(tmp_path, defaults, temperature):
+def test_phase_noise_is_leeson_plus_the_control_and_tail_lines(tmp_path, defaults, temperature):
     point = (2, 0.4)
     result = evaluate(tmp_path, defaults, [point], temperature=temperature)
     f_out = result.frequencies[point]
-    leeson, control = expected_phase_noise(defaults, f_out, slope(defaults, *point), temperature)
-    assert result.pn_dbc == pytest.approx(total_dbc(leeson, control), abs=1e-4)
+    leeson, control, tail = expected_phase_noise(defaults, f_out, slope(defaults, *point), temperature)
+    assert result.pn_dbc == pytest.approx(total_dbc(leeson, control, tail), abs=1e-4)
 
     # the control term alone, once it dominates, moves 6.02 dB for twice the noise
     loud = [evaluate(tmp_path, defaults | {"v_ctrl": v_ctrl}, [point], temperature).pn_dbc for v_ctrl in (1e-6, 2e-6)]
@@ -173,10 +174,27 @@ def test_phase_noise_is_leeson_plus_the_control_line(tmp_path, defaults, tempera
     assert loud[0] == pytest.approx(control + 40, abs=0.01)
 
 
-@pytest.mark.parametrize("v_ctrl", [0.0, -1e-9])
-def test_control_noise_must_be_positive(tmp_path, defaults, v_ctrl):
+@pytest.mark.parametrize("k_tail", [-4e9, 4e9])
+def test_tail_term(tmp_path, defaults, k_tail):
+    point = (0, 0.55)
+    parameters = defaults | {"k_tail": k_tail, "offset": 1e6}
+
+    # a loud tail line alone: 20 log10(4 GHz/V 1 uV / (sqrt(2) 1 MHz))
+    loud = evaluate(tmp_path, parameters | {"v_tail": 1e-6}, [point]).pn_dbc
+    assert loud == pytest.approx(-50.969, abs=0.005)
+
+    # a tail term as large as the rest adds 3.01 dB
+    rest = evaluate(tmp_path, parameters | {"v_tail": 1e-15}, [point]).pn_dbc
+    v_tail = math.sqrt(2) * 1e6 * 10 ** (rest / 20) / abs(k_tail)
+    both = evaluate(tmp_path, parameters | {"v_tail": v_tail}, [point]).pn_dbc
+    assert both - rest == pytest.approx(3.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["v_ctrl", "v_tail"])
+@pytest.mark.parametrize("density", [0.0, -1e-9])
+def test_line_noise_must_be_positive(tmp_path, defaults, name, density):
     with pytest.raises(BenchError):
-        evaluate(tmp_path, defaults | {"v_ctrl": v_ctrl}, [(0, 0.55)])
+        evaluate(tmp_path, defaults | {name: density}, [(0, 0.55)])
 
 
 # phase
@@ -228,8 +246,10 @@ def test_missing_file(tmp_path):
         lambda lines: [line.replace("0.488", "nan") for line in lines],
         lambda lines: [line.replace("= 64", "= 6.5") for line in lines],
         lambda lines: lines + ["cv_mid1 = 0.5"],
+        lambda lines: [line.replace("k_tail = -4.4e9", "k_tail = -4.4 GHz/V") for line in lines],
+        lambda lines: [line for line in lines if not line.startswith("v_tail")],
     ],
-    ids=["no equals", "trailing word", "unknown", "missing", "not finite", "fractional count", "twice"],
+    ids=["no equals", "trailing word", "unknown", "missing", "not finite", "fractional count", "twice", "unit", "no tail"],
 )
 def test_garbled_file(tmp_path, edit):
     path = tmp_path / "model_parameters.txt"

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Bias and enables} -600 -500 0 0 0.4 0.4 {}
-T {The reference and the tail line stay on whenever VDD is up, so an enable
-only connects a tail gate to a line that is already settled.
-No loop here: every branch is a mirror of IREF.} -600 -460 0 0 0.2 0.2 {}
+T {The reference and the tail line stay on whenever VDD is up. The tail
+devices' gates sit on the filtered line at all times; EN_A and EN_B act
+on series switches in the cores' tail legs, so an enable moves no charge
+on the line. No loop here: every branch is a mirror of IREF.} -600 -460 0 0 0.2 0.2 {}
 T {Reference} -600 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 -300 0 0 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 -330 0 1 {name=l_MN1_d sig_type=std_logic lab=IREF}
@@ -34,69 +35,54 @@ C {lab_pin.sym} -80 -300 0 0 {name=l_MP2_g sig_type=std_logic lab=PREF}
 C {lab_pin.sym} -40 -270 0 1 {name=l_MP2_d sig_type=std_logic lab=TAILLINE}
 C {lab_pin.sym} -40 -300 0 1 {name=l_MP2_b sig_type=std_logic lab=VDD}
 T {300 uA into the line diode} 0 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MN3 l=0.3u w=4.8u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -160 0 0 {name=MN3 l=2.4u w=38u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -190 0 1 {name=l_MN3_d sig_type=std_logic lab=TAILLINE}
 C {lab_pin.sym} -80 -160 0 0 {name=l_MN3_g sig_type=std_logic lab=TAILLINE}
 C {lab_pin.sym} -40 -130 0 1 {name=l_MN3_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -160 0 1 {name=l_MN3_b sig_type=std_logic lab=VSS}
-T {300 uA times 32/4.8: 2 mA per core} 0 -170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -60 -40 0 0 {name=C1 model=cap_cmim w=85u l=85u m=1 spiceprefix=X}
-C {lab_pin.sym} -60 -70 0 0 {name=l_C1_p sig_type=std_logic lab=TAILLINE}
-C {lab_pin.sym} -60 -10 0 0 {name=l_C1_m sig_type=std_logic lab=VSS}
-T {10.8 pF, over 60 times one tail gate} -30 -50 0 0 0.15 0.15 {}
-T {Tail switches} 300 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MN4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -330 0 1 {name=l_MN4_d sig_type=std_logic lab=TAILLINE}
-C {lab_pin.sym} 280 -300 0 0 {name=l_MN4_g sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 320 -270 0 1 {name=l_MN4_s sig_type=std_logic lab=TAILG_A}
-C {lab_pin.sym} 320 -300 0 1 {name=l_MN4_b sig_type=std_logic lab=VSS}
-T {transmission gate, about 100 ps into the tail gate} 360 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -160 0 0 {name=MP3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -190 0 1 {name=l_MP3_s sig_type=std_logic lab=TAILLINE}
-C {lab_pin.sym} 280 -160 0 0 {name=l_MP3_g sig_type=std_logic lab=EN_AB}
-C {lab_pin.sym} 320 -130 0 1 {name=l_MP3_d sig_type=std_logic lab=TAILG_A}
-C {lab_pin.sym} 320 -160 0 1 {name=l_MP3_b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -70 0 1 {name=l_MN5_d sig_type=std_logic lab=TAILG_A}
-C {lab_pin.sym} 280 -40 0 0 {name=l_MN5_g sig_type=std_logic lab=EN_AB}
-C {lab_pin.sym} 320 -10 0 1 {name=l_MN5_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -40 0 1 {name=l_MN5_b sig_type=std_logic lab=VSS}
-T {holds the gate at VSS when off} 360 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 -330 0 1 {name=l_MP4_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 500 -300 0 0 {name=l_MP4_g sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 540 -270 0 1 {name=l_MP4_d sig_type=std_logic lab=EN_AB}
-C {lab_pin.sym} 540 -300 0 1 {name=l_MP4_b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -160 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -190 0 1 {name=l_MN6_d sig_type=std_logic lab=EN_AB}
-C {lab_pin.sym} 500 -160 0 0 {name=l_MN6_g sig_type=std_logic lab=EN_A}
-C {lab_pin.sym} 540 -130 0 1 {name=l_MN6_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 -160 0 1 {name=l_MN6_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -300 0 0 {name=MN7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -330 0 1 {name=l_MN7_d sig_type=std_logic lab=TAILLINE}
-C {lab_pin.sym} 730 -300 0 0 {name=l_MN7_g sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 770 -270 0 1 {name=l_MN7_s sig_type=std_logic lab=TAILG_B}
-C {lab_pin.sym} 770 -300 0 1 {name=l_MN7_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -160 0 0 {name=MP5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 -190 0 1 {name=l_MP5_s sig_type=std_logic lab=TAILLINE}
-C {lab_pin.sym} 730 -160 0 0 {name=l_MP5_g sig_type=std_logic lab=EN_BB}
-C {lab_pin.sym} 770 -130 0 1 {name=l_MP5_d sig_type=std_logic lab=TAILG_B}
-C {lab_pin.sym} 770 -160 0 1 {name=l_MP5_b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -40 0 0 {name=MN8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 -70 0 1 {name=l_MN8_d sig_type=std_logic lab=TAILG_B}
-C {lab_pin.sym} 730 -40 0 0 {name=l_MN8_g sig_type=std_logic lab=EN_BB}
-C {lab_pin.sym} 770 -10 0 1 {name=l_MN8_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 770 -40 0 1 {name=l_MN8_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 970 -300 0 0 {name=MP6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 990 -330 0 1 {name=l_MP6_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 950 -300 0 0 {name=l_MP6_g sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 990 -270 0 1 {name=l_MP6_d sig_type=std_logic lab=EN_BB}
-C {lab_pin.sym} 990 -300 0 1 {name=l_MP6_b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 970 -160 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 990 -190 0 1 {name=l_MN9_d sig_type=std_logic lab=EN_BB}
-C {lab_pin.sym} 950 -160 0 0 {name=l_MN9_g sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 990 -130 0 1 {name=l_MN9_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 990 -160 0 1 {name=l_MN9_b sig_type=std_logic lab=VSS}
+T {the tail devices' L; 300 uA times 256/38,
+less the switch's drop: 1.9 mA per core} 0 -170 0 0 0.15 0.15 {}
+T {Tail line filter} 300 -380 0 0 0.25 0.25 {}
+T {1 Mohm of rhigh, about 370 um long, drawn and netlisted as ten
+sections because at 1 MHz it is an RC line, into 19.8 pF of MIM
+beside the two tail gates (about 9 pF): a corner near 5 kHz and a
+floor of 0.7 to 0.8 nV/sqrt(Hz) at 1 MHz. The tail gates' leakage
+(up to 22 nA at ff, 105 C) drops 22 mV across it, so it is not longer.
+The line settles in about 0.2 ms after power-up.} 300 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 320 -220 0 0 {name=RT1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 -250 0 0 {name=l_RT1_p sig_type=std_logic lab=TAILLINE}
+C {lab_pin.sym} 320 -190 0 0 {name=l_RT1_m sig_type=std_logic lab=TL1}
+C {sg13g2_pr/rhigh.sym} 400 -220 0 0 {name=RT2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -250 0 0 {name=l_RT2_p sig_type=std_logic lab=TL1}
+C {lab_pin.sym} 400 -190 0 0 {name=l_RT2_m sig_type=std_logic lab=TL2}
+C {sg13g2_pr/rhigh.sym} 480 -220 0 0 {name=RT3 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 480 -250 0 0 {name=l_RT3_p sig_type=std_logic lab=TL2}
+C {lab_pin.sym} 480 -190 0 0 {name=l_RT3_m sig_type=std_logic lab=TL3}
+C {sg13g2_pr/rhigh.sym} 560 -220 0 0 {name=RT4 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -250 0 0 {name=l_RT4_p sig_type=std_logic lab=TL3}
+C {lab_pin.sym} 560 -190 0 0 {name=l_RT4_m sig_type=std_logic lab=TL4}
+C {sg13g2_pr/rhigh.sym} 640 -220 0 0 {name=RT5 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 -250 0 0 {name=l_RT5_p sig_type=std_logic lab=TL4}
+C {lab_pin.sym} 640 -190 0 0 {name=l_RT5_m sig_type=std_logic lab=TL5}
+C {sg13g2_pr/rhigh.sym} 720 -220 0 0 {name=RT6 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 -250 0 0 {name=l_RT6_p sig_type=std_logic lab=TL5}
+C {lab_pin.sym} 720 -190 0 0 {name=l_RT6_m sig_type=std_logic lab=TL6}
+C {sg13g2_pr/rhigh.sym} 800 -220 0 0 {name=RT7 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -250 0 0 {name=l_RT7_p sig_type=std_logic lab=TL6}
+C {lab_pin.sym} 800 -190 0 0 {name=l_RT7_m sig_type=std_logic lab=TL7}
+C {sg13g2_pr/rhigh.sym} 880 -220 0 0 {name=RT8 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 880 -250 0 0 {name=l_RT8_p sig_type=std_logic lab=TL7}
+C {lab_pin.sym} 880 -190 0 0 {name=l_RT8_m sig_type=std_logic lab=TL8}
+C {sg13g2_pr/rhigh.sym} 960 -220 0 0 {name=RT9 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 -250 0 0 {name=l_RT9_p sig_type=std_logic lab=TL8}
+C {lab_pin.sym} 960 -190 0 0 {name=l_RT9_m sig_type=std_logic lab=TL9}
+C {sg13g2_pr/rhigh.sym} 1040 -220 0 0 {name=RT10 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 -250 0 0 {name=l_RT10_p sig_type=std_logic lab=TL9}
+C {lab_pin.sym} 1040 -190 0 0 {name=l_RT10_m sig_type=std_logic lab=TAILG}
+C {sg13g2_pr/cap_cmim.sym} 1200 -220 0 0 {name=C1 model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -250 0 0 {name=l_C1_p sig_type=std_logic lab=TAILG}
+C {lab_pin.sym} 1200 -190 0 0 {name=l_C1_m sig_type=std_logic lab=VSS}
+T {19.8 pF} 1230 -230 0 0 0.15 0.15 {}
 T {Varactor bias} -600 100 0 0 0.25 0.25 {}
 T {VB_VAR = Vgs + 0.26 V. The diode has the varactor's L, so VB_VAR tracks
 the threshold. The offset sits 0.3 V below the C-V centre that a small
@@ -130,7 +116,7 @@ powers the detectors' bleed and replica currents.} 100 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 280 0 0 {name=MP8 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 250 0 1 {name=l_MP8_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 280 0 0 {name=l_MP8_g sig_type=std_logic lab=PREF}
-C {lab_pin.sym} 160 310 0 1 {name=l_MP8_d sig_type=std_logic lab=VB_BUF}
+C {lab_pin.sym} 160 310 0 1 {name=l_MP8_d sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 160 280 0 1 {name=l_MP8_b sig_type=std_logic lab=VDD}
 T {125 uA} 200 270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 280 0 0 {name=MP10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -150,8 +136,8 @@ C {lab_pin.sym} 820 310 0 1 {name=l_MP11_d sig_type=std_logic lab=NDET}
 C {lab_pin.sym} 820 280 0 1 {name=l_MP11_b sig_type=std_logic lab=VDD}
 T {20 uA} 860 270 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 420 0 0 {name=MN11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 390 0 1 {name=l_MN11_d sig_type=std_logic lab=VB_BUF}
-C {lab_pin.sym} 120 420 0 0 {name=l_MN11_g sig_type=std_logic lab=VB_BUF}
+C {lab_pin.sym} 160 390 0 1 {name=l_MN11_d sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 120 420 0 0 {name=l_MN11_g sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 160 450 0 1 {name=l_MN11_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 420 0 1 {name=l_MN11_b sig_type=std_logic lab=VSS}
 T {buffer mirror diode} 200 410 0 0 0.15 0.15 {}
@@ -172,17 +158,14 @@ C {lab_pin.sym} 1020 530 0 1 {name=l_MN12_d sig_type=std_logic lab=VB_DET}
 C {lab_pin.sym} 980 560 0 0 {name=l_MN12_g sig_type=std_logic lab=EN_RFB}
 C {lab_pin.sym} 1020 590 0 1 {name=l_MN12_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 560 0 1 {name=l_MN12_b sig_type=std_logic lab=VSS}
-C {ipin.sym} 1200 -300 0 0 {name=p1 lab=IREF}
-C {ipin.sym} 1200 -270 0 0 {name=p2 lab=EN_A}
-C {ipin.sym} 1200 -240 0 0 {name=p3 lab=EN_B}
-C {ipin.sym} 1200 -210 0 0 {name=p4 lab=EN_RF}
-C {opin.sym} 1200 -180 0 0 {name=p5 lab=TAILG_A}
-C {opin.sym} 1200 -150 0 0 {name=p6 lab=TAILG_B}
-C {opin.sym} 1200 -120 0 0 {name=p7 lab=VB_VAR}
-C {opin.sym} 1200 -90 0 0 {name=p8 lab=VB_BUF}
-C {opin.sym} 1200 -60 0 0 {name=p9 lab=VB_DET}
-C {iopin.sym} 1200 -30 0 0 {name=p10 lab=VDD}
-C {iopin.sym} 1200 0 0 0 {name=p11 lab=VSS}
+C {ipin.sym} 1500 -300 0 0 {name=p1 lab=IREF}
+C {ipin.sym} 1500 -270 0 0 {name=p2 lab=EN_RF}
+C {opin.sym} 1500 -240 0 0 {name=p3 lab=TAILG}
+C {opin.sym} 1500 -210 0 0 {name=p4 lab=VB_VAR}
+C {opin.sym} 1500 -180 0 0 {name=p5 lab=VB_BUF}
+C {opin.sym} 1500 -150 0 0 {name=p6 lab=VB_DET}
+C {iopin.sym} 1500 -120 0 0 {name=p7 lab=VDD}
+C {iopin.sym} 1500 -90 0 0 {name=p8 lab=VSS}
 T {VB_VAR filter} -600 640 0 0 0.25 0.25 {}
 T {1 Mohm in ten rhigh sections and 5.4 pF: a corner near 30 kHz, so the
 generator's flicker noise stays off the gates at the offset. The line's
@@ -220,3 +203,42 @@ C {lab_pin.sym} 160 830 0 0 {name=l_R11_m sig_type=std_logic lab=VB_VAR}
 C {sg13g2_pr/cap_cmim.sym} 280 800 0 0 {name=C3 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 280 770 0 0 {name=l_C3_p sig_type=std_logic lab=VB_VAR}
 C {lab_pin.sym} 280 830 0 0 {name=l_C3_m sig_type=std_logic lab=VSS}
+T {Buffer bias filter} 100 520 0 0 0.25 0.25 {}
+T {The buffer's input capacitance loads the centre taps, so VB_BUF pushes
+the frequency (about -0.2 GHz/V at tt). 1 Mohm of rhigh in ten sections
+into 5 pF puts the corner near 30 kHz and keeps its term below -115 dBc/Hz.
+Only gates hang on VB_BUF, so no DC current flows in the line.} 100 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 120 700 0 0 {name=RB1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 670 0 0 {name=l_RB1_p sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 120 730 0 0 {name=l_RB1_m sig_type=std_logic lab=VBL1}
+C {sg13g2_pr/rhigh.sym} 200 700 0 0 {name=RB2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 670 0 0 {name=l_RB2_p sig_type=std_logic lab=VBL1}
+C {lab_pin.sym} 200 730 0 0 {name=l_RB2_m sig_type=std_logic lab=VBL2}
+C {sg13g2_pr/rhigh.sym} 280 700 0 0 {name=RB3 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 670 0 0 {name=l_RB3_p sig_type=std_logic lab=VBL2}
+C {lab_pin.sym} 280 730 0 0 {name=l_RB3_m sig_type=std_logic lab=VBL3}
+C {sg13g2_pr/rhigh.sym} 360 700 0 0 {name=RB4 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 670 0 0 {name=l_RB4_p sig_type=std_logic lab=VBL3}
+C {lab_pin.sym} 360 730 0 0 {name=l_RB4_m sig_type=std_logic lab=VBL4}
+C {sg13g2_pr/rhigh.sym} 440 700 0 0 {name=RB5 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 670 0 0 {name=l_RB5_p sig_type=std_logic lab=VBL4}
+C {lab_pin.sym} 440 730 0 0 {name=l_RB5_m sig_type=std_logic lab=VBL5}
+C {sg13g2_pr/rhigh.sym} 520 700 0 0 {name=RB6 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 670 0 0 {name=l_RB6_p sig_type=std_logic lab=VBL5}
+C {lab_pin.sym} 520 730 0 0 {name=l_RB6_m sig_type=std_logic lab=VBL6}
+C {sg13g2_pr/rhigh.sym} 600 700 0 0 {name=RB7 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 670 0 0 {name=l_RB7_p sig_type=std_logic lab=VBL6}
+C {lab_pin.sym} 600 730 0 0 {name=l_RB7_m sig_type=std_logic lab=VBL7}
+C {sg13g2_pr/rhigh.sym} 680 700 0 0 {name=RB8 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 670 0 0 {name=l_RB8_p sig_type=std_logic lab=VBL7}
+C {lab_pin.sym} 680 730 0 0 {name=l_RB8_m sig_type=std_logic lab=VBL8}
+C {sg13g2_pr/rhigh.sym} 760 700 0 0 {name=RB9 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 670 0 0 {name=l_RB9_p sig_type=std_logic lab=VBL8}
+C {lab_pin.sym} 760 730 0 0 {name=l_RB9_m sig_type=std_logic lab=VBL9}
+C {sg13g2_pr/rhigh.sym} 840 700 0 0 {name=RB10 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 670 0 0 {name=l_RB10_p sig_type=std_logic lab=VBL9}
+C {lab_pin.sym} 840 730 0 0 {name=l_RB10_m sig_type=std_logic lab=VB_BUF}
+C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 0 {name=l_C4_p sig_type=std_logic lab=VB_BUF}
+C {lab_pin.sym} 1000 730 0 0 {name=l_C4_m sig_type=std_logic lab=VSS}
+T {5 pF} 1030 690 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 210 60 210 {}
-L 4 -60 -10 -60 210 {}
-L 4 60 -10 60 210 {}
+L 4 -60 230 60 230 {}
+L 4 -60 -10 -60 230 {}
+L 4 60 -10 60 230 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=TP dir=inout}
 L 7 -80 10 -60 10 {}
 T {TP} -55 4 0 0 0.15 0.15 {}
@@ -35,11 +35,14 @@ T {B2} -55 124 0 0 0.15 0.15 {}
 B 5 -82.5 147.5 -77.5 152.5 {name=TAILG dir=in}
 L 7 -80 150 -60 150 {}
 T {TAILG} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=VDD dir=inout}
+B 5 -82.5 167.5 -77.5 172.5 {name=EN dir=in}
 L 7 -80 170 -60 170 {}
-T {VDD} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=VSS dir=inout}
+T {EN} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=VDD dir=inout}
 L 7 -80 190 -60 190 {}
-T {VSS} -55 184 0 0 0.15 0.15 {}
-T {@symname} -50 215 0 0 0.25 0.25 {}
+T {VDD} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=VSS dir=inout}
+L 7 -80 210 -60 210 {}
+T {VSS} -55 204 0 0 0.15 0.15 {}
+T {@symname} -50 235 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.2 0.2 {}
