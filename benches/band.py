@@ -33,7 +33,7 @@ LINE = "xana.tailg"
 def band_deck(setting, code, vtune, name, line_current=0.0):
     """One settled run; ``line_current`` (A) is a bench current into the tail line."""
     vdd = setting.vdd
-    body = sources(vdd, vtune) + band_inputs(code, setting)
+    body = sources(setting, vtune) + band_inputs(code, setting)
     for node in ("en_a", "en_b", "en_rf"):
         body += logic_input(node, 1, setting)
     body += logic_input("strobe", 0, setting)

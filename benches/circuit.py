@@ -74,9 +74,58 @@ WHOLE_ANALOG = "xtop.xana"
 WHOLE_TANKS = tuple((f"{WHOLE_ANALOG}.tp{core}", f"{WHOLE_ANALOG}.tn{core}") for core in "ab")
 
 
-def sources(vdd, vtune, threshold=THRESHOLD):
-    """Supply, reference current, tuning voltage, comparator threshold and the 50 ohm load."""
-    return f"""
+LINES = ("tailg", "vb_var")
+
+
+def line_levels(setting):
+    """DC levels of the tail line and VB_VAR at the corner, as {net: volts},
+    from an operating point of the bias block with both tail leaves on it,
+    kept on ``setting``."""
+    found = getattr(setting, "lines", None)
+    if found is None:
+        vdd = setting.vdd
+        body = f"""
+VDD vdd 0 {vdd}
+IIREF vdd iref {IREF}
+RIREF vdd iref 1meg
+XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
+{leaf("tail")}
+XTA tail tailg vdd vdd 0 tail_leaf
+XTB tail tailg vdd vdd 0 tail_leaf
+VTAIL tail 0 {vdd / 2}
+.control
+op
+let tailg = v(tailg)
+let vb_var = v(vb_var)
+echo RESULT tailg $&tailg
+echo RESULT vb_var $&vb_var
+.endc
+"""
+        found = values(setting.run("line_levels", setting.deck("bias line levels", body)), list(LINES))
+        if not all(0 < level < vdd for level in found.values()):
+            raise BenchError(f"bias lines at {found}")
+        setting.lines = found
+    return found
+
+
+def line_guess(setting, prefix="xana."):
+    """Starting guesses for the tail line and VB_VAR at their own levels,
+    for the nets ``prefix`` + tailg and ``prefix`` + vb_var.
+
+    Started from zero, Newton does not converge with the gates' leakage
+    flowing through the lines' megohms, and every operating point falls back
+    to gmin stepping. A guess within about 25 mV of the level lets Newton
+    converge, and one 57 mV off does not.
+    """
+    levels = line_levels(setting)
+    return ".nodeset " + " ".join(f"v({prefix}{net})={levels[net]:.4f}" for net in LINES) + "\n"
+
+
+def sources(setting, vtune, threshold=THRESHOLD, prefix="xana."):
+    """Supply, reference current, tuning voltage, comparator threshold, the
+    50 ohm load and the bias lines' starting guesses."""
+    vdd = setting.vdd
+    return line_guess(setting, prefix) + f"""
 VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 RIREF vdd iref 1meg
@@ -228,7 +277,7 @@ def noise_density(setting, code=3, vtune=0.55):
     The tails are off, so the tank is passive and its noise is the loss's own.
     The current density is the tank's noise voltage over its impedance.
     """
-    body = sources(setting.vdd, vtune) + band_inputs(code, setting)
+    body = sources(setting, vtune) + band_inputs(code, setting)
     body += logic_input("en_a", 0, setting) + logic_input("en_b", 0, setting)
     body += logic_input("en_rf", 1, setting) + logic_input("strobe", 0, setting)
     body += ANALOG + "\nIPROBE xana.tpa xana.tna dc 0 ac 1\nVNOISEIN noise_in 0 dc 0 ac 1\nRNOISEIN noise_in 0 1k\n"

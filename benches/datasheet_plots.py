@@ -7,7 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from measure.band import BAND_BOTTOM, BAND_TOP
-from measure.phasenoise import control_dbc, coupled_cores, density_at, leeson_dbc, refer_to_harmonic, total_dbc
+from measure.phasenoise import (
+    control_dbc,
+    coupled_cores,
+    density_at,
+    leeson_dbc,
+    pushing_dbc,
+    refer_to_harmonic,
+    total_dbc,
+)
 from measure.startup import envelope, final_amplitude
 from measure.waveform import MeasureError, read_wrdata
 
@@ -15,7 +23,7 @@ from . import selftest, startup
 from .circuit import THRESHOLD
 from .common import BenchError
 from .model_va import band_code, evaluate, read_parameters
-from .phasenoise import CODES, control_record
+from .phasenoise import CODES, TAIL_DEVICES, control_record
 from .tuning import SWEEP
 
 STARTUP_RECORD = ("tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b")
@@ -30,8 +38,11 @@ PHASE_NOISE_FIGURES = (
     "pn_1mhz_dbc",
     "pn_leeson_dbc",
     "pn_ctrl_dbc",
+    "pn_tail_dbc",
     "kvco_ghz_per_v",
+    "ktail_ghz_per_v",
     "v_ctrl_nv",
+    "v_tail_nv",
     "pn_code",
 )
 OFFSETS = (1e4, 1e8)
@@ -176,33 +187,39 @@ def phase_noise_curve(figures, temperature, offsets):
 
 
 def phase_noise_terms(folder, figures, temperature, offsets):
-    """Leeson's term, the control term and their total at the output for each
-    offset, in the code that the bench found worse. The control term comes
-    from that code's recorded noise spectrum and its K_VCO."""
+    """Leeson's term, the control and tail terms and their total at the output
+    for each offset, in the code that the bench reported. The control term
+    comes from that code's recorded noise spectrum and its K_VCO, the tail
+    term from the line's spectrum, the tail leaf's own and K_tail."""
     code = figures["pn_code"]
     if code not in CODES:
         raise MeasureError(f"the bench printed code {code:g}, not one of {CODES}")
-    record = read_wrdata(Path(folder) / f"{control_record(int(code))}.txt", names=["density"])
-    density = density_at(record.time, record["density"], offsets)
+
+    def spectrum(name):
+        record = read_wrdata(Path(folder) / f"{name}.txt", names=["density"])
+        return density_at(record.time, record["density"], offsets)
+
     leeson = phase_noise_curve(figures, temperature, offsets)
-    control = control_dbc(offsets, figures["kvco_ghz_per_v"] * 1e9, density)
-    return leeson, control, total_dbc(leeson, control)
+    control = control_dbc(offsets, figures["kvco_ghz_per_v"] * 1e9, spectrum(control_record(int(code))))
+    line, device = spectrum(f"tail_line_{int(code)}"), spectrum("tail_leaf")
+    tail = pushing_dbc(offsets, figures["ktail_ghz_per_v"] * 1e9, np.sqrt(line**2 + device**2 / TAIL_DEVICES))
+    return leeson, control, tail, total_dbc(leeson, control, tail)
 
 
 def phase_noise_plot(folder, output, run=None):
-    """Leeson's term, the control term and their total from the bench's figures
-    and its control-line record, 1 MHz marked; returns the 1 MHz total."""
+    """Leeson's term, the control and tail terms and their total from the
+    bench's figures and its noise records, 1 MHz marked; returns the 1 MHz total."""
     corner, _, temperature = conditions(folder)
     figures = printed_figures(folder, PHASE_NOISE_FIGURES)
     terms = phase_noise_terms(folder, figures, temperature, np.array([MARKED_OFFSET]))
-    for value, name in zip(terms, ("pn_leeson_dbc", "pn_ctrl_dbc", "pn_1mhz_dbc")):
+    for value, name in zip(terms, ("pn_leeson_dbc", "pn_ctrl_dbc", "pn_tail_dbc", "pn_1mhz_dbc")):
         if abs(value[0] - figures[name]) > REPRODUCED_DB:
             raise MeasureError(
                 f"the curve gives {value[0]:.2f} dBc/Hz at 1 MHz but the bench printed {name} {figures[name]:.2f}"
             )
-    marked = float(terms[2][0])
+    marked = float(terms[-1][0])
     offsets = np.logspace(np.log10(OFFSETS[0]), np.log10(OFFSETS[1]), 161)
-    leeson, control, total = phase_noise_terms(folder, figures, temperature, offsets)
+    leeson, control, tail, total = phase_noise_terms(folder, figures, temperature, offsets)
     corner_offset = figures["pair_leaf_flicker_corner_mhz"] * 1e6
     code = int(figures["pn_code"])
 
@@ -211,6 +228,7 @@ def phase_noise_plot(folder, output, run=None):
     axes.semilogx(offsets, total, linewidth=1.2, color="C0", label="total")
     axes.semilogx(offsets, leeson, linewidth=0.9, linestyle="--", color="C1", label="Leeson's term")
     axes.semilogx(offsets, control, linewidth=0.9, linestyle=":", color="C2", label="control line")
+    axes.semilogx(offsets, tail, linewidth=0.9, linestyle="-.", color="C3", label="tail line")
     axes.plot(MARKED_OFFSET, marked, "o", markersize=5, color="C0")
     axes.annotate(f"{marked:.1f} dBc/Hz at 1 MHz", (MARKED_OFFSET, marked), textcoords="offset points",
                   xytext=(8, 8), fontsize=8)
@@ -221,7 +239,8 @@ def phase_noise_plot(folder, output, run=None):
         f"code {code}, f0 {figures['f0_ghz']:.2f} GHz per core, output at twice f0\n"
         f"amplitude {figures['amplitude_v']:.3f} V, Rp {figures['tank_ohm']:.0f} ohm, QL {figures['loaded_q']:.1f}\n"
         f"F {figures['noise_factor']:.2f}, fc {frequency_text(corner_offset)}, {temperature:g} C, two cores locked\n"
-        f"K_VCO {figures['kvco_ghz_per_v']:.2f} GHz/V, v_ctrl {figures['v_ctrl_nv']:.1f} nV/sqrt(Hz) at 1 MHz"
+        f"K_VCO {figures['kvco_ghz_per_v']:.2f} GHz/V, v_ctrl {figures['v_ctrl_nv']:.1f} nV/sqrt(Hz) at 1 MHz\n"
+        f"K_tail {figures['ktail_ghz_per_v']:.2f} GHz/V, v_tail {figures['v_tail_nv']:.2f} nV/sqrt(Hz) at 1 MHz"
     )
     axes.text(0.98, 0.97, parameters, transform=axes.transAxes, fontsize=7, ha="right", va="top",
               bbox={"facecolor": "white", "edgecolor": "0.8", "linewidth": 0.5})
@@ -229,7 +248,7 @@ def phase_noise_plot(folder, output, run=None):
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(offset) at RFOUT (dBc/Hz)")
     axes.grid(True, which="both", linewidth=0.3)
-    description = f"Phase noise at RFOUT in code {code}, Leeson's term and the control line"
+    description = f"Phase noise at RFOUT in code {code}, Leeson's term and the control and tail lines"
     axes.set_title(title(description, folder, run, corner), fontsize=8)
     save(figure, output)
     return MARKED_OFFSET, marked

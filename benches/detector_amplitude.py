@@ -99,7 +99,7 @@ def state_amplitudes(record, vdd):
 def sequence_deck(setting, density, name, dead_b):
     """The analog macro driven through the three states, as the sequencer drives it."""
     vdd = setting.vdd
-    body = sources(vdd, VTUNE) + band_inputs(CODE, setting)
+    body = sources(setting, VTUNE) + band_inputs(CODE, setting)
     body += logic_input("en_a", staircase([vdd * a for a, _ in STATES.values()]), setting)
     body += logic_input("en_b", staircase([vdd * b for _, b in STATES.values()]), setting)
     body += logic_input("en_rf", staircase([vdd] * len(STATES)), setting)

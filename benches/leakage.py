@@ -10,7 +10,7 @@ import numpy as np
 
 from measure.spectrum import mean_frequency, phasor, rejection_db, trapezoidal_frequency
 
-from .circuit import IREF, checked, tran
+from .circuit import IREF, checked, line_guess, tran
 from .common import BenchError, main, report, values
 from .model_va import evaluate, parameter_defaults
 
@@ -37,7 +37,7 @@ def tank_block(setting):
     the leakage and are left out, which halves the run."""
     vdd = setting.vdd
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((CODE >> bit) & 1)}" for bit in range(3))
-    return f"""
+    return line_guess(setting, "") + f"""
 VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 VVT vtune 0 {VTUNE}

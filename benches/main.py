@@ -34,7 +34,7 @@ WINDOW = 3e-9
 def common_mode(setting, code, vtune):
     """Peak of the centre-tap impedance (both taps driven in phase), tails off."""
     vdd = setting.vdd
-    body = sources(vdd, vtune) + band_inputs(code, setting)
+    body = sources(setting, vtune) + band_inputs(code, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, setting)
     body += ANALOG + "\nICMA 0 xana.cta dc 0 ac 1\nICMB 0 xana.ctb dc 0 ac 1\n"
@@ -64,7 +64,7 @@ def bench(setting):
     # whole circuit, normal mode
     vectors = [f"v({TANKS[0][0]})-v({TANKS[0][1]})", "v(rfout)", "i(VDD)"] + [f"v({node})" for node in TAPS]
     inner = saved_nodes(setting, PREFIX)
-    body = sources(setting.vdd, 0.55) + pins(setting.vdd, code) + WHOLE + "\n"
+    body = sources(setting, 0.55, prefix=f"{PREFIX}.") + pins(setting.vdd, code) + WHOLE + "\n"
     body += noise_sources(setting, density, TANKS) + tran(STOP)
     body += ".save " + " ".join(f"v({node})" for node in [*TANKS[0], "rfout", *TAPS, *inner]) + " i(VDD)\n"
     body += f"""

@@ -21,7 +21,7 @@ from measure.phasenoise import BOLTZMANN, control_dbc, mean_gate_density, pushin
 from measure.spectrum import mean_frequency, trapezoidal_frequency
 
 from . import band
-from .circuit import IREF, checked, core_net, leaf, pair_leaf, tran
+from .circuit import IREF, checked, core_net, leaf, line_guess, pair_leaf, tran
 from .common import BenchError, main, report, values
 from .model_va import PARAMETERS, evaluate, parameter_defaults
 from .phasenoise import (
@@ -80,7 +80,7 @@ def block_deck(setting, code, frequency, offset):
     vdd = setting.vdd
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
     body = f"""
-VDD vdd 0 {vdd}
+{line_guess(setting, '')}VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 VEN en 0 {vdd}
 VVT vtune 0 {MIDDLE}
@@ -94,7 +94,7 @@ VTN tn 0 dc {vdd} ac 0.5 180
 
 * the same core fed through ideal chokes, for its noise across a noiseless probe
 IPIREF vdd piref {IREF}
-XPBIAS piref vdd ptailg pvb_var pvb_buf pvb_det vdd 0 bias
+{line_guess(setting, 'p')}XPBIAS piref vdd ptailg pvb_var pvb_buf pvb_det vdd 0 bias
 XPROBED ptp ptn vtune pvb_var b0 b1 b2 ptailg en vdd 0 vco_core
 LPP vdd ptp 1u
 LPN vdd ptn 1u
@@ -199,7 +199,7 @@ def control_deck(setting, code, offset):
     vdd = setting.vdd
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
     body = f"""
-VDD vdd 0 {vdd}
+{line_guess(setting, '')}VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 RIREF vdd iref 1meg
 VEN en 0 {vdd}
@@ -240,7 +240,7 @@ def pushing_deck(setting, code, current, name):
     vdd = setting.vdd
     bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
     body = f"""
-VDD vdd 0 {vdd}
+{line_guess(setting, '')}VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 RIREF vdd iref 1meg
 VVT vtune_source 0 {MIDDLE}

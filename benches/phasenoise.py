@@ -130,7 +130,7 @@ def flicker_corner(frequency, density):
 
 def stimulus(setting, tails, code):
     vdd = setting.vdd
-    body = sources(vdd, VTUNE) + band_inputs(code, setting)
+    body = sources(setting, VTUNE) + band_inputs(code, setting)
     for node, level in (("en_a", tails), ("en_b", tails), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, setting)
     return body + ANALOG + "\n"

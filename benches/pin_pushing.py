@@ -39,7 +39,7 @@ def stimulus(setting, vdd):
     inputs sit at ``vdd`` too, as the on-chip logic runs from the same pin."""
     moved = copy.copy(setting)
     moved.vdd = vdd
-    body = sources(vdd, VTUNE) + band_inputs(CODE, moved)
+    body = sources(moved, VTUNE) + band_inputs(CODE, moved)
     for node in ("en_a", "en_b", "en_rf"):
         body += logic_input(node, 1, moved)
     body += logic_input("strobe", 0, moved)

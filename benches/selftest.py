@@ -41,7 +41,7 @@ TANK_FREQUENCY = 12.06e9
 
 def sequence_deck(setting, code, density, name, dead_b):
     vdd = setting.vdd
-    body = sources(vdd, 0.55) + pins(vdd, code, enable=dead_b, test=True)
+    body = sources(setting, 0.55, prefix=f"{PREFIX}.") + pins(vdd, code, enable=dead_b, test=True)
     body += WHOLE + "\n" + noise_sources(setting, density, TANKS) + tran(STOP, STEP)
     if dead_b:
         body += "RDEAD xtop.en_b 0 1\n"

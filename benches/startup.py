@@ -61,7 +61,7 @@ def stimulus(setting, state):
     """The macro with EN_RF high throughout, so the reference has settled before the edge."""
     vdd = setting.vdd
     edge = f"pwl(0 0 {EDGE} 0 {EDGE + 50e-12} {vdd})"
-    body = sources(vdd, VTUNE) + band_inputs(CODE, setting)
+    body = sources(setting, VTUNE) + band_inputs(CODE, setting)
     for node in ("en_a", "en_b"):
         body += logic_input(node, edge if node in STATES[state] else 0, setting)
     body += logic_input("en_rf", 1, setting) + logic_input("strobe", 0, setting)

@@ -21,17 +21,20 @@ behind its twin.
     TPA -[ coil A ]- TNA     TPB -[ coil B ]- TNB     k = 0.5
       |                |       |                |
       +--- vco_core A -+       +--- vco_core B -+     pair, tail, varactors, bank
-    bias: IREF -> always-on reference -> TAILG_A, TAILG_B (EN_A, EN_B),
-          VB_VAR, VB_BUF (EN_RF), VB_DET
+    bias: IREF -> always-on reference -> TAILG (filtered line, both tails),
+          VB_VAR, VB_BUF, VB_DET (EN_RF)
+    EN_A, EN_B -> each core's tail switches
     CTA + CTB -> buffer -> RFOUT (AC coupled) -> 50 ohm
     TPA -> peak detector -> comparator (VTH, STROBE) -> selftest_seq -> SO
 
 What is drawn
 -------------
 
-The two cores are one drawn cell, vco_core (9250 um2, common-centroid pair,
-varactor halves and bank mirrored about the tank axis, and the varactors'
-4.7 Mohm gate feed line in twenty sections below them), and every figure
+The two cores are one drawn cell, vco_core (10346 um2, common-centroid pair,
+varactor halves and bank mirrored about the tank axis, the varactors'
+4.7 Mohm gate feed line in twenty sections below them, and the tail device
+with its series and steering switches in 16 units mirrored about the axis
+beside the tail capacitor), and every figure
 marked "extracted" below simulates its extracted netlist with capacitance
 only. The transformer, the two centre-tap traps and the buffer's load coil
 are lumped SPICE models (Q 15, Q 10 and Q 10), because the kit has no
@@ -397,10 +400,10 @@ is. STROBE rises 35 ns into each state, the comparator decides whether the
 detector's OUT exceeds its replica REF by the threshold, and the result is
 captured at the state's end. The three bits then leave on SO, core A's
 first, and DONE rises. A healthy die shifts out 1 1 1. The bench also runs a
-die whose core B is dead (its tail gate pulled to VSS by the bench), which
-shifts out 1 0 0: in the third state the pulled-down gate loads the shared
-tail line once EN_B connects it, so core A does not start either. Either
-way the die is flagged.
+die whose core B is dead (its enable held at VSS by the bench, so its tail
+switch never closes), which shifts out 1 0 1: core A runs alone in the third
+state at about 60 % of the two cores' amplitude. The die is flagged by its
+second bit.
 
 .. image:: selftest.png
    :width: 95%
@@ -418,6 +421,27 @@ the table.
 .. image:: startup.png
    :width: 80%
 
+Power-up and the enables
+------------------------
+
+The two tail devices' gates sit on one tail line at all times. The bias
+block feeds it from the line diode through 1 Mohm of rhigh in ten sections
+into 19.8 pF of MIM, beside the gates' own 9 pF, so the line's time
+constant is about 30 us. VB_VAR (5 us, and 13 us for the gate feeds) and
+VB_BUF (5 us) are filtered as well. After power-up, allow 200 us, about
+seven time constants of the tail line, before the frequency or the output
+power is relied on. That wait is worked out from the time constants and was
+not simulated, because every bench starts from the operating point.
+
+EN_A and EN_B do not touch the line. Each steers its core's tail current
+between the pair and a diode-connected dummy load from VDD, so the tail
+device stays in saturation in both states and its gate charge does not
+change at an enable. The line moves by at most a few millivolts at an
+enable (the startup bench prints the largest move, tail_line_step_mv), and
+the tail current is within 1 % of its final value 5 ns after the edge. The
+tails draw their current whenever VDD is up, so the supply current does not
+fall when the cores are disabled. Standby of the macro is by its supply.
+
 Output and phase noise
 ----------------------
 
@@ -425,32 +449,36 @@ Output and phase noise
    :width: 80%
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so phase noise is an estimate with two terms that add in power.
+transient, so phase noise is an estimate with three terms that add in power.
 Leeson's term uses the tank's loss, Q and amplitude, the noise factor from
 .noise near f0 and the pair's flicker corner from a noise run of the pair
 leaf. The flicker corner (11 to 13 MHz) lies above the 1 MHz offset and
-sets most of that term. The control-line term, 20 log10(K_VCO v_ctrl /
-(sqrt(2) fm)), counts the low-frequency noise on the varactors' control
-voltage, which moves the frequency directly. v_ctrl is the .noise density of
-core A's mean gate against its VS node in the running macro, with the
-bench's 1 kohm VTUNE source, and K_VCO comes from settled frequencies at 0.45
-and 0.65 V. Both terms are computed in band codes 0 and 7, and the worse
-total is reported: code 0 at tt and fast_hot, code 7 at the slow corners,
-where its loaded Q falls to about 15. At 1 MHz the control term lies 6.5 to
-9.3 dB under Leeson's term. Below about 60 kHz it is the larger, set by
-VB_VAR's filter. The plot shows both terms and their total at tt
-(`signoff run signoff/bitchirp.toml` as `make check` runs it, bench phasenoise).
+sets most of that term. The other two terms count low-frequency noise on a
+bias node that moves the frequency, each as 20 log10(K v / (sqrt(2) fm)).
+For the varactors' control voltage, v_ctrl is the .noise density of core
+A's mean gate against its VS node in the running macro, with the bench's
+1 kohm VTUNE source, and K_VCO comes from settled frequencies at 0.45 and
+0.65 V. For the tail line, v_tail is the .noise density of the line at the
+tail gates with the tail leaf's own gate noise added from a block run of
+the leaf (halved in power, because the two cores' devices are independent),
+and K_tail comes from settled frequencies with ±20 uA of bench current into
+the line diode's node. Leeson's and the control terms are computed in band
+codes 0 and 7, and the tail term in the code whose Leeson term is worse,
+which is the one reported: code 0 at tt and fast_hot, code 7 at the slow
+corners, where its loaded Q falls to about 15. The bench fails if the other
+code's two terms alone would exceed that total. The buffer's bias VB_BUF
+also pushes (−0.20 GHz/V at tt), but behind its own filter its term is
+about −127 dBc/Hz and is left out. The detector's bias (−0.013 GHz/V) and
+EN_RF's level (−0.001 GHz/V) are smaller still. The plot shows the terms
+and their total at tt (`signoff run signoff/bitchirp.toml` as `make check`
+runs it, bench phasenoise).
 
 The varactors' gates are AC-coupled to the tank and biased from VB_VAR,
 which sits 0.26 V above a threshold replica and is filtered by 1 Mohm and
 5.4 pF. In each core VB_VAR reaches the midpoint of two 65 kohm resistors
 between the gates through a 4.7 Mohm line, so the resistors' own noise stays
 differential and only the line's noise current reaches the gates' common
-mode. After power-up VB_VAR and the gates settle with time constants of
-about 5 us (filter) and 13 us (line and gates), so about 100 us should pass
-before the frequency is relied on. That wait is estimated from the time
-constants by hand and was not simulated, because every bench starts from
-the operating point.
+mode.
 
 .. image:: phase_noise.png
    :width: 80%

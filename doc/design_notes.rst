@@ -675,3 +675,112 @@ vco_core's own bench. The band search is still the transient one, of five
 to seven runs. Predicting the code from block runs of one core and
 confirming it with one transient would save, by estimate, about 4 CPU
 minutes in each of main and model, and was not needed within the table.
+
+Tail line left out of the phase-noise count
+-------------------------------------------
+
+The phasenoise bench added Leeson's term and the control line's and nothing
+else, but the tail line moves the frequency through pushing. On the macro
+with the quiet varactor bias (tt, code 2, VTUNE 0.55 V), ±20 uA of bench
+current into the line moved it by 24 mV and the output by −95 MHz
+(−3.9 GHz/V), and .noise put 21.7 nV/sqrt(Hz) on the tail gates at 1 MHz,
+mostly from the reference mirrors, the line diode and the enable switches,
+because the line's 10.8 pF on the diode's 1/gm had its corner near 15 MHz.
+That term is about −84 dBc/Hz, 12 dB above the rest.
+
+The bench now reads K_tail from two settled runs with ±20 uA into the line
+diode's node, ahead of the filter, in the code whose Leeson term is worse,
+and v_tail from .noise of the line at the tail gates with the tail leaf's
+own gate noise added from a block run of the leaf at the macro's operating
+point, halved in power because the two cores' devices are independent. It
+fails if the other code's Leeson and control terms alone exceed the total.
+The model reads the same term from its own runs. The line itself was then
+made quiet (the next three notes), which puts the tail term at −108.3 dBc/Hz
+at tt (K_tail −4.87 GHz/V, v_tail 1.12 nV/sqrt(Hz)) and −109.4 at slow_hot
+(`signoff sim signoff/bitchirp.toml phasenoise`, extracted core).
+
+Sixteen times the tail area was not enough
+------------------------------------------
+
+Behind any filter the tail devices' own noise stays. Block runs of one tail
+device at 1.93 mA with its drain at 0.45 V gave at its gate at 1 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - W by L (um)
+     - tt (nV/sqrt(Hz))
+     - slow_hot (nV/sqrt(Hz))
+     - gm at slow_hot (mS)
+   * - 32 by 0.3 (before)
+     - 6.8
+     - 8.2
+     - 7.7
+   * - 128 by 1.2
+     - 2.4
+     - 3.0
+     - 8.7
+   * - 256 by 2.4
+     - 1.8
+     - 2.2
+     - 8.8
+
+Sixteen times the area at the same W/L left 3.0 nV at slow_hot, about 2.1 on
+the mean of the two gates, more than the whole 2.0 nV of the tail's budget,
+because the channel's white noise (about 1.5 nV at 8.7 mS and 105 C) does not
+fall with area. We took 256 by 2.4 um, 64 times the old area at the same
+overdrive and headroom. The larger L also keeps the device's gm about 15 %
+higher, so K_tail grew from −3.9 to −4.9 GHz/V at tt with it. In the macro
+the tail leaf reads 1.27 nV/sqrt(Hz) at tt and 1.67 at slow_hot.
+
+Gate leakage across a megohm line
+---------------------------------
+
+A 256 by 2.4 um gate leaks 11 nA at ff and 105 C in the kit's model (2.4 nA at
+tt). Through the 2.6 to 4.9 Mohm first sized for the line, the two tail gates
+would have sat 60 to 110 mV below the diode at fast_hot, a third to a half of
+the tail current. The line is 1 Mohm of rhigh in ten sections into 19.8 pF of
+MIM beside the gates' own 9 pF. That puts the corner near 5 kHz and the line's
+floor at 0.66 nV/sqrt(Hz) at 1 MHz at tt, and holds the drop to 4 mV at tt.
+The line diode has the tail devices' L and sits on the unfiltered side, so no
+loop closes around the filter.
+
+A series switch alone still moved the line
+------------------------------------------
+
+With the enable as one series switch in the tail leg, an off tail device sits
+in triode with no drain voltage. At enable it goes into saturation and its
+channel gives back about a third of Cox W L Vov, some 0.2 pC for 256 by
+2.4 um by hand, which would have lifted the 29 pF line by about 8 mV, 4 % of
+the current, for some 30 us. The enable therefore steers the current. EN
+closes the switch into the pair and, through a small inverter, opens its twin
+into a diode-connected dummy from VDD, which holds the leg near its running
+level, so the device stays in saturation in both states and its gate charge
+does not change. The startup bench now prints the line's largest move in each
+record, 0.4 mV per core at tt on the schematic core and 1.1 mV at slow_hot on
+the extracted one. The cost is that each tail draws its 1.9 mA whether or not
+its core is enabled, which the datasheet states.
+
+The buffer's bias pushed at −111 dBc/Hz
+---------------------------------------
+
+The detector's bias moves the output by only −0.013 GHz/V and EN_RF's level
+by −0.001 GHz/V, but VB_BUF moves it by −0.20 GHz/V (tt, code 7, settled
+runs with ±5 uA into the node), through the buffer's input capacitance on the
+centre taps. Its diode gave 19 nV/sqrt(Hz) at 1 MHz, a term of −111 dBc/Hz.
+VB_BUF feeds only gates, so it now leaves the bias block through 1 Mohm of
+rhigh in ten sections into 5 pF. The phasenoise bench prints its density,
+3.1 nV/sqrt(Hz) at tt and slow_hot, and its term with the tt gain, −127 dBc/Hz,
+and fails if that term rises above −115.
+
+The supply reaches the varactor gates
+-------------------------------------
+
+`make pin-pushing` found the supply's gain at 1 MHz to be 1.1 to 1.4 GHz/V,
+more than the static −0.62 GHz/V. Over 90 % of it comes through the varactors'
+control voltage, because their gates are AC-coupled to the tank, whose common
+mode is VDD, and above VB_VAR's corner they follow the supply at about
+0.9 V/V. At slow_hot that leaves at most 6.9 nV/sqrt(Hz) of supply noise at
+1 MHz for the total to stay 2 dB inside the row. No change was made. The
+datasheet gives the allowance at each corner (doc/pin_pushing.rst), so the
+supply must come from a quiet regulator.

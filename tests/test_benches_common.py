@@ -2,7 +2,7 @@ import types
 
 import pytest
 
-from benches.circuit import logic_input, set_input
+from benches.circuit import logic_input, set_input, sources
 from benches.common import KLU, OPTIONS, BenchError, options
 
 
@@ -47,3 +47,14 @@ def test_set_input_moves_source_and_resistance():
 def test_held_input_is_0_or_1(level):
     with pytest.raises(BenchError):
         logic_input("b0", level, HELD)
+
+
+class LineSetting:
+    vdd = 1.2
+    lines = {"tailg": 0.5431, "vb_var": 0.7965}
+
+
+def test_sources_guess_both_bias_lines():
+    assert sources(LineSetting, 0.55).startswith(".nodeset v(xana.tailg)=0.5431 v(xana.vb_var)=0.7965\n")
+    assert sources(LineSetting, 0.55, prefix="xtop.xana.").startswith(".nodeset v(xtop.xana.tailg)=0.5431 ")
+    assert "VDD vdd 0 1.2" in sources(LineSetting, 0.55, prefix="")

@@ -64,6 +64,7 @@ def test_kvco_spread_needs_points_in_the_band():
 class DeckSetting:
     vdd = 1.2
     core_extracted = True
+    lines = {"tailg": 0.54, "vb_var": 0.8}
 
     @staticmethod
     def deck(title, body):

@@ -97,6 +97,7 @@ class Setting:
     vdd = 1.2
     core_extracted = True
     held = {0: (960.0, 1.6e-15), 1: (1690.0, 1.8e-15)}
+    lines = {"tailg": 0.54, "vb_var": 0.8}
 
     def deck(self, title, body):
         return body

@@ -110,6 +110,7 @@ PRINTED = {
     "pair_leaf_flicker_corner_mhz": 0.3,
 }
 KVCO = 1.2e9
+KTAIL = -4.0e9
 SPECTRUM = np.logspace(4, 8, 21)
 
 
@@ -130,8 +131,24 @@ def control_at_output(offset):
     return 20 * np.log10(KVCO * control_density(offset) / (np.sqrt(2) * offset))
 
 
+def line_density(offset):
+    """1 nV/sqrt(Hz) at 1 MHz behind a single-pole filter."""
+    return 1e-9 * 1e6 / np.asarray(offset)
+
+
+def device_density(offset):
+    """2 nV/sqrt(Hz) white, with a 1 MHz flicker corner."""
+    return 2e-9 * np.sqrt(1 + 1e6 / np.asarray(offset))
+
+
+def tail_at_output(offset):
+    density = np.sqrt(line_density(offset) ** 2 + device_density(offset) ** 2 / 2)
+    return 20 * np.log10(abs(KTAIL) * density / (np.sqrt(2) * offset))
+
+
 def total_at_output(offset):
-    return 10 * np.log10(10 ** (leeson_at_output(offset) / 10) + 10 ** (control_at_output(offset) / 10))
+    terms = (leeson_at_output(offset), control_at_output(offset), tail_at_output(offset))
+    return 10 * np.log10(sum(10 ** (term / 10) for term in terms))
 
 
 def bench_figures(code=7, **change):
@@ -139,8 +156,11 @@ def bench_figures(code=7, **change):
         "pn_1mhz_dbc": total_at_output(1e6),
         "pn_leeson_dbc": leeson_at_output(1e6),
         "pn_ctrl_dbc": control_at_output(1e6),
+        "pn_tail_dbc": tail_at_output(1e6),
         "kvco_ghz_per_v": KVCO / 1e9,
+        "ktail_ghz_per_v": KTAIL / 1e9,
         "v_ctrl_nv": 40.0,
+        "v_tail_nv": 1.7,
         "pn_code": code,
     }
     return figures | change
@@ -151,10 +171,17 @@ def phase_noise_log(folder, printed, spectrum_codes=(7,)):
     (folder / "command.log").write_text("\n".join(lines) + "\n")
     for code in spectrum_codes:
         write_record(folder / f"control_{code}.txt", SPECTRUM, [control_density(SPECTRUM)])
+        write_record(folder / f"tail_line_{code}.txt", SPECTRUM, [line_density(SPECTRUM)])
+    write_record(folder / "tail_leaf.txt", SPECTRUM, [device_density(SPECTRUM)])
 
 
 def test_control_term_known_answer():
     assert control_at_output(1e6) == pytest.approx(-89.39, abs=0.01)
+
+
+def test_tail_term_known_answer():
+    # sqrt(1 + 4) nV/sqrt(Hz) at 4 GHz/V
+    assert tail_at_output(1e6) == pytest.approx(-103.98, abs=0.01)
 
 
 def test_phase_noise_curve_follows_leeson():
@@ -167,10 +194,12 @@ def test_phase_noise_terms_add_in_power(tmp_path):
     folder = run_folder(tmp_path)
     phase_noise_log(folder, bench_figures())
     offsets = np.array([1e4, 3e5, 1e6, 1e8])
-    leeson, control, total = phase_noise_terms(folder, bench_figures(), 27, offsets)
+    leeson, control, tail, total = phase_noise_terms(folder, bench_figures(), 27, offsets)
     assert leeson == pytest.approx(leeson_at_output(offsets), abs=1e-6)
     assert control == pytest.approx(control_at_output(offsets), abs=1e-6)
-    assert total == pytest.approx(total_at_output(offsets), abs=1e-6)
+    # the leaf's spectrum bends between the record's points, which log-log interpolation does not follow
+    assert tail == pytest.approx(tail_at_output(offsets), abs=0.02)
+    assert total == pytest.approx(total_at_output(offsets), abs=0.02)
 
 
 def test_phase_noise_marks_the_printed_1mhz_figure(tmp_path):
@@ -184,7 +213,7 @@ def test_phase_noise_marks_the_printed_1mhz_figure(tmp_path):
     assert_png(output)
 
 
-@pytest.mark.parametrize("name", ["pn_1mhz_dbc", "pn_leeson_dbc", "pn_ctrl_dbc"])
+@pytest.mark.parametrize("name", ["pn_1mhz_dbc", "pn_leeson_dbc", "pn_ctrl_dbc", "pn_tail_dbc"])
 def test_phase_noise_that_the_curve_does_not_reproduce_fails(tmp_path, name):
     folder = run_folder(tmp_path)
     figures = bench_figures()

@@ -205,40 +205,13 @@ C {lab_pin.sym} 280 770 0 0 {name=l_C3_p sig_type=std_logic lab=VB_VAR}
 C {lab_pin.sym} 280 830 0 0 {name=l_C3_m sig_type=std_logic lab=VSS}
 T {Buffer bias filter} 100 520 0 0 0.25 0.25 {}
 T {The buffer's input capacitance loads the centre taps, so VB_BUF pushes
-the frequency (about -0.2 GHz/V at tt). 1 Mohm of rhigh in ten sections
-into 5 pF puts the corner near 30 kHz and keeps its term below -115 dBc/Hz.
-Only gates hang on VB_BUF, so no DC current flows in the line.} 100 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 120 700 0 0 {name=RB1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+the frequency (about -0.2 GHz/V at tt). 200 kohm of rhigh into 7.3 pF
+puts the corner near 110 kHz and keeps its term near -120 dBc/Hz.
+Only gates hang on VB_BUF, so no DC current flows in the resistor.} 100 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 120 700 0 0 {name=RB1 w=0.5e-6 l=73.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 670 0 0 {name=l_RB1_p sig_type=std_logic lab=VBB}
-C {lab_pin.sym} 120 730 0 0 {name=l_RB1_m sig_type=std_logic lab=VBL1}
-C {sg13g2_pr/rhigh.sym} 200 700 0 0 {name=RB2 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 670 0 0 {name=l_RB2_p sig_type=std_logic lab=VBL1}
-C {lab_pin.sym} 200 730 0 0 {name=l_RB2_m sig_type=std_logic lab=VBL2}
-C {sg13g2_pr/rhigh.sym} 280 700 0 0 {name=RB3 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 670 0 0 {name=l_RB3_p sig_type=std_logic lab=VBL2}
-C {lab_pin.sym} 280 730 0 0 {name=l_RB3_m sig_type=std_logic lab=VBL3}
-C {sg13g2_pr/rhigh.sym} 360 700 0 0 {name=RB4 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 670 0 0 {name=l_RB4_p sig_type=std_logic lab=VBL3}
-C {lab_pin.sym} 360 730 0 0 {name=l_RB4_m sig_type=std_logic lab=VBL4}
-C {sg13g2_pr/rhigh.sym} 440 700 0 0 {name=RB5 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 440 670 0 0 {name=l_RB5_p sig_type=std_logic lab=VBL4}
-C {lab_pin.sym} 440 730 0 0 {name=l_RB5_m sig_type=std_logic lab=VBL5}
-C {sg13g2_pr/rhigh.sym} 520 700 0 0 {name=RB6 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 670 0 0 {name=l_RB6_p sig_type=std_logic lab=VBL5}
-C {lab_pin.sym} 520 730 0 0 {name=l_RB6_m sig_type=std_logic lab=VBL6}
-C {sg13g2_pr/rhigh.sym} 600 700 0 0 {name=RB7 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 670 0 0 {name=l_RB7_p sig_type=std_logic lab=VBL6}
-C {lab_pin.sym} 600 730 0 0 {name=l_RB7_m sig_type=std_logic lab=VBL7}
-C {sg13g2_pr/rhigh.sym} 680 700 0 0 {name=RB8 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 670 0 0 {name=l_RB8_p sig_type=std_logic lab=VBL7}
-C {lab_pin.sym} 680 730 0 0 {name=l_RB8_m sig_type=std_logic lab=VBL8}
-C {sg13g2_pr/rhigh.sym} 760 700 0 0 {name=RB9 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 670 0 0 {name=l_RB9_p sig_type=std_logic lab=VBL8}
-C {lab_pin.sym} 760 730 0 0 {name=l_RB9_m sig_type=std_logic lab=VBL9}
-C {sg13g2_pr/rhigh.sym} 840 700 0 0 {name=RB10 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 670 0 0 {name=l_RB10_p sig_type=std_logic lab=VBL9}
-C {lab_pin.sym} 840 730 0 0 {name=l_RB10_m sig_type=std_logic lab=VB_BUF}
-C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C4 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 120 730 0 0 {name=l_RB1_m sig_type=std_logic lab=VB_BUF}
+C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 0 {name=l_C4_p sig_type=std_logic lab=VB_BUF}
 C {lab_pin.sym} 1000 730 0 0 {name=l_C4_m sig_type=std_logic lab=VSS}
-T {5 pF} 1030 690 0 0 0.15 0.15 {}
+T {7.3 pF} 1030 690 0 0 0.15 0.15 {}
