@@ -84,7 +84,11 @@ def line_levels(setting):
     found = getattr(setting, "lines", None)
     if found is None:
         vdd = setting.vdd
-        body = f"""
+
+        # vco_core's own configuration simulates the core alone
+        bias = ROOT / "build/xschem/bias.spice"
+        include = "" if ".subckt bias " in setting.netlist.read_text() else f".include {bias}\n"
+        body = include + f"""
 VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}
 RIREF vdd iref 1meg

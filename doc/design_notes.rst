@@ -768,10 +768,26 @@ The detector's bias moves the output by only −0.013 GHz/V and EN_RF's level
 by −0.001 GHz/V, but VB_BUF moves it by −0.20 GHz/V (tt, code 7, settled
 runs with ±5 uA into the node), through the buffer's input capacitance on the
 centre taps. Its diode gave 19 nV/sqrt(Hz) at 1 MHz, a term of −111 dBc/Hz.
-VB_BUF feeds only gates, so it now leaves the bias block through 1 Mohm of
-rhigh in ten sections into 5 pF. The phasenoise bench prints its density,
-3.1 nV/sqrt(Hz) at tt and slow_hot, and its term with the tt gain, −127 dBc/Hz,
-and fails if that term rises above −115.
+VB_BUF feeds only gates, so it now leaves the bias block through 200 kohm of
+rhigh into 7.3 pF, a corner near 110 kHz. A first filter of 1 Mohm in ten
+sections into 5 pF reached 3.1 nV/sqrt(Hz), but its ten kit resistors cost
+about 9 % of every whole-macro transient, so the single section was kept.
+The phasenoise bench prints VB_BUF's density, 4.9 nV/sqrt(Hz) at tt, and its
+term with the tt gain, −123 dBc/Hz, and fails if that term rises above −115.
+
+Every operating point fell back to gmin stepping
+------------------------------------------------
+
+On the first CI run with the quiet tail the margin bench took 46 CPU minutes
+against 36, and every one of its 98 operating points a sample started
+dynamic gmin stepping. Started from zero, Newton did not converge once the
+tail gates' leakage flowed through the line's 1 Mohm, and it failed in the
+same way on VB_VAR's line at some tuning voltages. A `.nodeset` on both lines
+at their own levels lets Newton converge. The levels come from one operating
+point of the bias block with both tail leaves on it in each bench run. The
+basin is narrow, since at tt a guess 57 mV above the line's 0.543 V still
+failed while one within 25 mV converged. The margin's nominal sample at
+slow_hot went from 46 to 25 CPU seconds with the same ratios to 4 digits.
 
 The supply reaches the varactor gates
 -------------------------------------

@@ -16,9 +16,9 @@ control line, the varactors' stress, the even-mode Q and the detector's
 settling. The same review's findings on the band bank's off state, the
 trap in the running circuit, the stress of the other core devices and the
 common-centroid varactors and bank are not yet repaired, and their figures
-stand on the pending list where they miss a target. Row 27 came from the
-review of the macro with the quiet varactor bias, whose findings on the tail
-line's noise are not yet repaired. Every fix is in the architecture or in the
+stand on the pending list where they miss a target. Rows 27 to 32 came from the
+review of the macro with the quiet varactor bias, and rows 28 to 32 cover
+the tail line's noise, the pins' pushing and the enables. Every fix is in the architecture or in the
 design, and no limit was eased. The last column names the run that shows each
 case. Where the part that covers it is not built yet, the row says which part
 will, and the item is on the pending list.
