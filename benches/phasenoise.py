@@ -61,11 +61,13 @@ LINE_CURRENT = 20e-6
 TAIL_DEVICES = 2
 
 # VB_BUF pushes through the buffer's load on the centre taps. Its gain was
-# measured once, at tt in code 7, from settled runs with 5 uA each way into
-# the node. Its term is printed from its .noise, and a term above the limit
-# below would have to join the sum with a gain of its own corner.
+# measured once from settled runs with 0.1 uA each way into the node, and
+# this is the largest of tt in code 0 (-0.40), fast_hot in code 0 (-0.33)
+# and slow_hot in code 7 (-0.22 GHz/V). Its term is printed from its .noise,
+# and a term above the limit below would have to join the sum with a gain
+# of its own corner.
 BUFFER_BIAS = "xana.vb_buf"
-BUFFER_BIAS_PUSHING = -0.20e9
+BUFFER_BIAS_PUSHING = -0.40e9
 UNCOUNTED = -115.0
 
 # Control-line noise against offset, five points a decade, 1 MHz among them

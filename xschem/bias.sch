@@ -205,13 +205,14 @@ C {lab_pin.sym} 280 770 0 0 {name=l_C3_p sig_type=std_logic lab=VB_VAR}
 C {lab_pin.sym} 280 830 0 0 {name=l_C3_m sig_type=std_logic lab=VSS}
 T {Buffer bias filter} 100 520 0 0 0.25 0.25 {}
 T {The buffer's input capacitance loads the centre taps, so VB_BUF pushes
-the frequency (about -0.2 GHz/V at tt). 200 kohm of rhigh into 7.3 pF
-puts the corner near 110 kHz and keeps its term near -120 dBc/Hz.
+the frequency (up to -0.4 GHz/V). 200 kohm of rhigh into 21.6 pF puts
+the corner near 37 kHz and its term below -120 dBc/Hz. The resistor's own
+noise sets the floor, so the capacitor is large rather than the resistor long.
 Only gates hang on VB_BUF, so no DC current flows in the resistor.} 100 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 120 700 0 0 {name=RB1 w=0.5e-6 l=73.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 670 0 0 {name=l_RB1_p sig_type=std_logic lab=VBB}
 C {lab_pin.sym} 120 730 0 0 {name=l_RB1_m sig_type=std_logic lab=VB_BUF}
-C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C4 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=C4 model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 0 {name=l_C4_p sig_type=std_logic lab=VB_BUF}
 C {lab_pin.sym} 1000 730 0 0 {name=l_C4_m sig_type=std_logic lab=VSS}
-T {7.3 pF} 1030 690 0 0 0.15 0.15 {}
+T {21.6 pF} 1030 690 0 0 0.15 0.15 {}
