@@ -26,7 +26,6 @@ from .model_va import band_code, evaluate, read_parameters
 from .phasenoise import CODES, TAIL_DEVICES, control_record
 from .tuning import SWEEP
 
-STARTUP_RECORD = ("tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b")
 STARTUP_LABELS = {"a": "core A alone", "b": "core B alone", "both": "both cores (core A's tank)"}
 PHASE_NOISE_FIGURES = (
     "f0_ghz",
@@ -130,7 +129,7 @@ def startup_curves(folder):
     corner, vdd, _ = conditions(folder)
     curves = {}
     for state in startup.STATES:
-        record = read_wrdata(Path(folder) / f"startup_{state}.txt", names=STARTUP_RECORD)
+        record = read_wrdata(Path(folder) / f"startup_{state}.txt", names=startup.RECORD)
         core = "b" if state == "b" else "a"
         tank = record[f"tank_{core}"]
         try:

@@ -30,13 +30,13 @@ NAMES = ("tpa", "tna", "tpb", "tnb", "cta", "ctb", "rfout")
 STEP = 2e-12
 
 
-def tank_block(setting):
-    """The output path of the macro: both cores with the bias block, the
-    transformer, the traps, the buffer and its load, kicked so that every
-    sample starts alike. The detectors, comparator and logic play no part in
-    the leakage and are left out, which halves the run."""
+def tank_block(setting, code=CODE):
+    """The output path of the macro in ``code``: both cores with the bias
+    block, the transformer, the traps, the buffer and its load, kicked so that
+    every sample starts alike. The detectors, comparator and logic play no
+    part in the leakage and are left out, which halves the run."""
     vdd = setting.vdd
-    bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((CODE >> bit) & 1)}" for bit in range(3))
+    bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
     return line_guess(setting, "") + f"""
 VDD vdd 0 {vdd}
 IIREF vdd iref {IREF}

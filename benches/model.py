@@ -23,6 +23,7 @@ from measure.spectrum import mean_frequency, trapezoidal_frequency
 from . import band
 from .circuit import IREF, checked, core_net, leaf, line_guess, pair_leaf, tran
 from .common import BenchError, main, report, values
+from .leakage import tank_block
 from .model_va import PARAMETERS, evaluate, parameter_defaults
 from .phasenoise import (
     FLICKER_SWEEP,
@@ -227,47 +228,18 @@ echo RESULT v_line $&v_line
 
 
 def pushing_deck(setting, code, current, name):
-    """Both cores on the transformer and traps with the bias block, kicked
-    and settled at 0.55 V, with ``current`` (A) into the bias block's tail
-    line on the diode's side of its filter. The record holds core A's tank
-    and the tail gates' line.
+    """The leakage bench's output path in ``code`` at 0.55 V, kicked and
+    settled, with ``current`` (A) into the bias block's tail line on the
+    diode's side of its filter. The record holds core A's tank and the tail
+    gates' line.
 
-    The detectors are left out, as in the leakage bench, since the two runs
-    are read for a difference. The line's filter settles over tens of
-    microseconds, so the bench current is in the operating point and the
-    line starts where it stays.
+    The detectors are left out, since the two runs are read for a
+    difference. The line's filter settles over tens of microseconds, so the
+    bench current is in the operating point and the line starts where it
+    stays.
     """
-    vdd = setting.vdd
-    bits = "\n".join(f"VB{bit} b{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
-    body = f"""
-{line_guess(setting, '')}VDD vdd 0 {vdd}
-IIREF vdd iref {IREF}
-RIREF vdd iref 1meg
-VVT vtune_source 0 {MIDDLE}
-RVT vtune_source vtune 1k
-CVT vtune 0 1p
-{bits}
-XBIAS iref vdd tailg vb_var vb_buf vb_det vdd 0 bias
-XCA tpa tna vtune vb_var b0 b1 b2 tailg vdd vdd 0 vco_core
-XCB tpb tnb vtune vb_var b0 b1 b2 tailg vdd vdd 0 vco_core
-XX tpa tna cta tpb tnb ctb xfmr
-XTA cta vdd trap
-XTB ctb vdd trap
-XBUF cta ctb rfout vb_buf vdd vdd 0 buffer
-RLOAD rfout 0 50
+    body = tank_block(setting, code) + f"""
 ILINE 0 xbias.tailline dc {current:.6g}
-
-* the macro's wire loads on these nets
-CW1 tpa 0 5f
-CW2 tna 0 5f
-CW3 tpb 0 5f
-CW4 tnb 0 5f
-CW5 cta 0 20f
-CW6 ctb 0 20f
-CW7 rfout 0 10f
-
-IKICKA tna tpa {band.KICK}
-IKICKB tnb tpb {band.KICK}
 {tran(band.SETTLE, band.STEP)}
 .save v(tpa) v(tna) v(tailg)
 .control

@@ -30,6 +30,7 @@ TANKS = {"a": ("xana.tpa", "xana.tna"), "b": ("xana.tpb", "xana.tnb")}
 # The trap's feed inductor carries the whole DC current of its core.
 FEEDS = {"a": "l.xana.xta.lf#branch", "b": "l.xana.xtb.lf#branch"}
 LINE = "xana.tailg"
+RECORD = ("tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b", "line")
 
 
 def rising_edge(time, value, level):
@@ -119,7 +120,7 @@ def measure_state(setting, state):
     The core current is averaged over whole cycles, and for both cores on it
     is the sum of the two.
     """
-    record = setting.waves(f"startup_{state}", ["tank_a", "tank_b", "en_a", "en_b", "feed_a", "feed_b", "line"])
+    record = setting.waves(f"startup_{state}", RECORD)
     time = record.time
     core = "b" if state == "b" else "a"
     tank = record[f"tank_{core}"]

@@ -171,8 +171,9 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from `signoff run signoff/bitchirp.toml` as `make
-check` runs it (the bench is named in the last column), on the whole circuit
-with the extracted cores unless the source says otherwise. Min and max are
+check` runs it, in `.ci/run` on a clean clone of commit 10b155a (the bench is
+named in the last column), on the whole circuit with the extracted cores
+unless the source says otherwise. Min and max are
 over the four corners, and over the 40 fixed-seed mismatch samples where
 the row has them. Typ is tt. A dash means the bench does not run there.
 
@@ -195,121 +196,121 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted
      - tuning (2, 2, 3, 2)
    * - Output frequency, VTUNE 0.55 V, chosen code
-     - 24.059
-     - 24.091
-     - 24.175
+     - 24.070
+     - 24.070
+     - 24.116
      - GHz
      - extracted
      - main
    * - Output frequency, VTUNE 0.15 V
-     - 23.512
-     - 23.563
-     - 23.639
+     - 23.545
+     - 23.557
+     - 23.608
      - GHz
      - extracted
      - tuning
    * - Output frequency, VTUNE 0.95 V
-     - 24.498
-     - 24.541
-     - 24.629
+     - 24.504
+     - 24.529
+     - 24.579
      - GHz
      - extracted
      - tuning
    * - K_VCO, mean over 0.15 to 0.95 V
-     - 1.214
-     - 1.222
-     - 1.237
+     - 1.199
+     - 1.215
+     - 1.248
      - GHz/V
      - extracted
      - tuning
    * - Output power into 50 ohm (2f)
-     - -15.2
-     - -8.6
-     - -8.6
+     - -14.0
+     - -8.3
+     - -8.3
      - dBm
      - extracted
      - main
    * - Second harmonic over fundamental at the load
-     - 59.6
-     - 61.8
-     - 61.9
+     - 80.2
+     - 82.8
+     - 83.4
      - dB
      - extracted
      - main
    * - The same, worst of 40 mismatch samples (slow corners)
-     - 45.7
+     - 48.1
      - \-
-     - 81.7
+     - 80.0
      - dB
      - model fed by extracted cores
      - leakage
    * - Supply power, both cores on
-     - 10.6
-     - 14.3
-     - 18.2
+     - 10.9
+     - 14.4
+     - 18.0
      - mW
      - extracted
      - main
    * - Start-up to 80 %, core A alone
-     - 1.75
-     - 2.00
-     - 2.32
+     - 2.21
+     - 2.29
+     - 2.71
      - ns
      - extracted
      - startup
    * - Start-up to 80 %, core B alone
-     - 1.77
-     - 1.99
-     - 2.32
+     - 2.21
+     - 2.29
+     - 2.70
      - ns
      - extracted
      - startup
    * - Start-up to 80 %, both cores
-     - 1.11
-     - 1.31
-     - 1.76
+     - 1.27
+     - 1.38
+     - 1.81
      - ns
      - extracted
      - startup
    * - Phase error of core B from the even mode
      -
-     - 0.001
-     - 0.002
+     - 0.0009
+     - 0.0022
      - deg
      - extracted
      - startup
    * - Start-up margin, core A alone (slow corners, 40 samples)
-     - 2.37
+     - 2.53
      - \-
      -
      -
      - extracted
      - margin
    * - Start-up margin, core B alone (slow corners, 40 samples)
-     - 2.38
+     - 2.53
      - \-
      -
      -
      - extracted
      - margin
    * - Start-up margin, both cores (slow corners, 40 samples)
-     - 4.62
+     - 4.87
      - \-
      -
      -
      - extracted
      - margin
    * - Phase noise at 1 MHz from the carrier, estimate
-     - -96.6
-     - -96.1
-     - -94.7
+     - -96.4
+     - -95.9
+     - -94.5
      - dBc/Hz
-     - extracted, .noise, Leeson and control line
-     - phasenoise (worse of codes 0 and 7)
-   * - Control-line term of the phase noise at 1 MHz (worse code)
-     - -106.4
-     - -104.3
-     - -102.2
+     - extracted, .noise, Leeson, control and tail lines
+     - phasenoise (code with the worse Leeson term)
+   * - Control-line term of the phase noise at 1 MHz (reported code)
+     - -106.7
+     - -104.4
+     - -102.0
      - dBc/Hz
      - extracted, .noise
      - phasenoise
@@ -320,17 +321,38 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - nV/sqrt(Hz)
      - extracted, .noise
      - phasenoise
+   * - Tail-line term of the phase noise at 1 MHz (reported code)
+     - -109.9
+     - -108.3
+     - -106.7
+     - dBc/Hz
+     - extracted, .noise
+     - phasenoise
+   * - Tail-line noise at 1 MHz, mean of the two tail gates
+     - 0.87
+     - 1.12
+     - 1.52
+     - nV/sqrt(Hz)
+     - extracted, .noise and tail leaf
+     - phasenoise
+   * - K_tail at VTUNE 0.55 V, reported code
+     - -5.20
+     - -4.87
+     - -3.54
+     - GHz/V
+     - extracted
+     - phasenoise
    * - K_VCO at VTUNE 0.55 V, code 0 and code 7
-     - 1.15
-     - 1.38, 1.19
-     - 1.43
+     - 1.18
+     - 1.37, 1.18
+     - 1.45
      - GHz/V
      - extracted
      - phasenoise
    * - Phase noise at 1 MHz, the model's estimate
-     - -96.6
-     - -95.6
-     - -94.5
+     - -96.2
+     - -95.4
+     - -94.1
      - dBc/Hz
      - model from block runs
      - model
@@ -342,9 +364,9 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - extracted
      - selftest
    * - Largest voltage across a varactor's oxide, VTUNE 0.15 to 0.95 V
-     - 1.26
+     - 1.24
      - 1.38
-     - 1.41
+     - 1.44
      - V
      - extracted
      - tuning
@@ -356,9 +378,9 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - schematic
      - detector
    * - Largest voltage across any core device
-     - 1.40
-     - 1.58
-     - 1.58
+     - 1.47
+     - 1.61
+     - 1.62
      - V
      - extracted
      - main
@@ -387,7 +409,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
 Every row of the specification is met at every corner where it applies. The
 start-up margin is the small-signal negative conductance over the tank loss,
 at the worst band code and VTUNE, and the specification asks for at least 2.
-At slow_cold the margins are 3.01 (core alone) and 5.83 (both). The
+At slow_cold the margins are 3.21 (core alone) and 6.16 (both). The
 sequencer's own bench and its reset test report no failure and no unknown
 output.
 
@@ -483,6 +505,48 @@ mode.
 .. image:: phase_noise.png
    :width: 80%
 
+Supply and reference noise
+--------------------------
+
+The benches feed VDD and IREF from ideal sources, so the phase-noise figures
+hold no noise from either pin. At 1 MHz the tail line and VB_VAR sit behind
+their filters, but the varactors' gates are AC-coupled to the tanks, whose
+common mode is VDD, so the supply reaches the control voltage at about
+0.92 V/V. The table gives the gains at 1 MHz and the largest pin noise that
+keeps the total at -94 dBc/Hz, 2 dB inside the phase_noise row, from `make
+pin-pushing` (doc/pin_pushing.rst, band code 3, extracted core). The supply
+must come from a regulator quieter than this, and IREF from a source whose
+noise at 1 MHz is below the last row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Supply pushing at 1 MHz (GHz/V)
+     - 1.11
+     - 1.38
+     - 1.40
+     - 1.06
+   * - IREF pushing at 1 MHz (MHz per unit of fractional change)
+     - 2.8
+     - 2.0
+     - 2.4
+     - 5.2
+   * - Largest supply noise at 1 MHz (nV/sqrt(Hz))
+     - 15.1
+     - 13.4
+     - 6.9
+     - 8.7
+   * - Largest IREF noise at 1 MHz, at 50 uA (pA/sqrt(Hz))
+     - 296
+     - 453
+     - 206
+     - 89
+
 Tuning and the model
 --------------------
 
@@ -513,45 +577,49 @@ chosen code at nine points from 0.15 to 0.95 V, which it was not fitted to
      - Phase noise, model (dBc/Hz)
      - Phase noise, transistors (dBc/Hz)
    * - tt
-     - 0.106
+     - 0.103
      - 0.95
-     - 10.2
-     - -95.6
-     - -96.1
+     - 10.5
+     - -95.4
+     - -95.9
    * - slow_cold
-     - 0.102
+     - 0.107
      - 0.95
-     - 7.5
-     - -96.6
-     - -96.6
+     - 7.2
+     - -96.2
+     - -96.4
    * - slow_hot
-     - 0.150
+     - 0.145
      - 0.15
-     - 15.3
-     - -94.6
-     - -94.7
-   * - fast_hot
-     - 0.099
-     - 0.95
-     - 15.1
+     - 19.0
+     - -94.3
      - -94.5
-     - -94.7
+   * - fast_hot
+     - 0.091
+     - 0.15
+     - 12.4
+     - -94.1
+     - -94.5
 
 The specification asks for at most 0.3 %. The K_VCO spread (at most 30 %) and
 the model's phase noise (-96 dBc/Hz) are stretch rows that gate nothing, and
 the phase-noise stretch row is missed at tt, slow_hot and fast_hot. Both
-estimates carry the control line's term: the model takes v_ctrl from a block
-run of both extracted cores on the bias block with the bench's VTUNE source
-(6.2 nV/sqrt(Hz) at tt, as the macro reads) and K_VCO from the derivative of
-its own frequency equation. The model's noise factor comes from a block
+estimates carry the control and tail lines' terms. The model takes v_ctrl
+from a block run of both extracted cores on the bias block with the bench's
+VTUNE source (6.2 nV/sqrt(Hz) at tt, as the macro reads) and K_VCO from the
+derivative of its own frequency equation. It takes v_tail from the same
+block run and a run of the tail leaf, and K_tail from its own pair of
+settled runs of the output path (both cores, the transformer, the traps and
+the buffer) with ±20 uA into the line. The model's noise factor comes from a block
 noise run of one core across a noiseless probe and differs from the
 transistor bench's, and the model reads one band code where the bench reads
 the worse of codes 0 and 7, so the two estimates agree within 0.5 dB rather
 than exactly.
 
 Through the model fitted at tt, a sawtooth of VTUNE from 0.15 to 0.95 V in
-20 us in code 2 sweeps 937 MHz at 48.1 MHz/us, and its largest error from a
-straight line is 38.2 MHz, 4.1 % of the sweep (`make chirp`, doc/chirp.rst).
+20 us in code 2 sweeps 933 MHz at 47.9 MHz/us, and its largest error from a
+straight line is 36.9 MHz, 4.0 % of the sweep (`make chirp` on the parameters
+of the CI run's model bench at tt, doc/chirp.rst).
 The lower VB_VAR that keeps the varactors' oxide within 1.5 V puts the
 sweep's ends further up the C-V curve's shoulders, so K_VCO varies by 10 %
 over the band at tt, where it varied by 5 % before. The run takes 0.3 CPU

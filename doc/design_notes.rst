@@ -695,9 +695,29 @@ own gate noise added from a block run of the leaf at the macro's operating
 point, halved in power because the two cores' devices are independent. It
 fails if the other code's Leeson and control terms alone exceed the total.
 The model reads the same term from its own runs. The line itself was then
-made quiet (the next three notes), which puts the tail term at −108.3 dBc/Hz
-at tt (K_tail −4.87 GHz/V, v_tail 1.12 nV/sqrt(Hz)) and −109.4 at slow_hot
-(`signoff sim signoff/bitchirp.toml phasenoise`, extracted core).
+made quiet (the notes below). In the CI run of the quiet line the tail term
+is −108.3 dBc/Hz at tt (K_tail −4.87 GHz/V, v_tail 1.12 nV/sqrt(Hz)),
+−109.9 at slow_cold, −109.4 at slow_hot and −106.7 at fast_hot, and the
+total is −94.5 dBc/Hz at worst (fast_hot), against −94.7 (slow_hot) before
+with two terms (`signoff run signoff/bitchirp.toml`, bench phasenoise,
+extracted core).
+
+Where the tail's pushing comes from
+-----------------------------------
+
+At tt in code 0, ±20 uA into the line moved it by 21.1 mV, the tank amplitude
+from 1.633 to 1.728 V and the output by −103 MHz (K_tail −4.87 GHz/V). A
+20 kohm loss across each tank with no bench current took the amplitude down
+by 0.047 V and the output up by 54 MHz, the same −1.14 GHz per volt of
+amplitude. The amplitude's 4.5 V per volt of the line times that slope gives
+105 % of K_tail, so the pushing is carried by the amplitude through the
+average capacitance of the varactors and the pair, and no part of it by a
+bias-dependent capacitance. With the bank's three off switches left out the
+gain rose to −5.8 GHz/V, so the off bank damps it rather than adds to it.
+Lowering it would take a flatter average capacitance against amplitude, which
+means a new varactor bias against its C-V curve, or an amplitude held by the
+supply rather than by the tail current. Both move the tuning and stress
+plans, so the gain was left as it is, and the line was made quiet instead.
 
 Sixteen times the tail area was not enough
 ------------------------------------------
@@ -729,8 +749,9 @@ Sixteen times the area at the same W/L left 3.0 nV at slow_hot, about 2.1 on
 the mean of the two gates, more than the whole 2.0 nV of the tail's budget,
 because the channel's white noise (about 1.5 nV at 8.7 mS and 105 C) does not
 fall with area. We took 256 by 2.4 um, 64 times the old area at the same
-overdrive and headroom. The larger L also keeps the device's gm about 15 %
-higher, so K_tail grew from −3.9 to −4.9 GHz/V at tt with it. In the macro
+overdrive and headroom. The larger L also raises the device's gm by about 15 %,
+and K_tail at tt in code 0 with it, from −4.2 GHz/V with the old tail to
+−4.9 (settled runs of the extracted cores). In the macro
 the tail leaf reads 1.27 nV/sqrt(Hz) at tt and 1.67 at slow_hot.
 
 Gate leakage across a megohm line
@@ -741,7 +762,8 @@ tt). Through the 2.6 to 4.9 Mohm first sized for the line, the two tail gates
 would have sat 60 to 110 mV below the diode at fast_hot, a third to a half of
 the tail current. The line is 1 Mohm of rhigh in ten sections into 19.8 pF of
 MIM beside the gates' own 9 pF. That puts the corner near 5 kHz and the line's
-floor at 0.66 nV/sqrt(Hz) at 1 MHz at tt, and holds the drop to 4 mV at tt.
+floor at 0.66 nV/sqrt(Hz) at 1 MHz at tt, and holds the drop to 4 mV at tt
+and, by hand from the leakage, about 22 mV at fast_hot.
 The line diode has the tail devices' L and sits on the unfiltered side, so no
 loop closes around the filter.
 
@@ -757,23 +779,29 @@ closes the switch into the pair and, through a small inverter, opens its twin
 into a diode-connected dummy from VDD, which holds the leg near its running
 level, so the device stays in saturation in both states and its gate charge
 does not change. The startup bench now prints the line's largest move in each
-record, 0.4 mV per core at tt on the schematic core and 1.1 mV at slow_hot on
-the extracted one. The cost is that each tail draws its 1.9 mA whether or not
+record, 0.39 to 1.14 mV per core over the four corners, and the tail current
+5 ns after each enable is within 0.3 % of its final value (CI run, bench
+startup, extracted core). The cost is that each tail draws its 1.9 mA whether or not
 its core is enabled, which the datasheet states.
 
-The buffer's bias pushed at −111 dBc/Hz
+The buffer's bias pushed at −105 dBc/Hz
 ---------------------------------------
 
 The detector's bias moves the output by only −0.013 GHz/V and EN_RF's level
-by −0.001 GHz/V, but VB_BUF moves it by −0.20 GHz/V (tt, code 7, settled
-runs with ±5 uA into the node), through the buffer's input capacitance on the
-centre taps. Its diode gave 19 nV/sqrt(Hz) at 1 MHz, a term of −111 dBc/Hz.
-VB_BUF feeds only gates, so it now leaves the bias block through 200 kohm of
-rhigh into 7.3 pF, a corner near 110 kHz. A first filter of 1 Mohm in ten
-sections into 5 pF reached 3.1 nV/sqrt(Hz), but its ten kit resistors cost
-about 9 % of every whole-macro transient, so the single section was kept.
-The phasenoise bench prints VB_BUF's density, 4.9 nV/sqrt(Hz) at tt, and its
-term with the tt gain, −123 dBc/Hz, and fails if that term rises above −115.
+by −0.002 GHz/V, but VB_BUF moves it through the buffer's input capacitance
+on the centre taps: −0.40 GHz/V at tt in code 0, −0.33 at fast_hot in code 0
+and −0.22 at slow_hot in code 7 (settled runs of the macro on the extracted
+core with 0.1 uA each way into the node). Its diode gave 19 nV/sqrt(Hz) at
+1 MHz, a term near −105 dBc/Hz. VB_BUF feeds only gates, so it now leaves
+the bias block through 200 kohm of rhigh into 21.6 pF, a corner near 37 kHz.
+A first filter of 1 Mohm in ten sections into 5 pF reached 3.1 nV/sqrt(Hz),
+but its ten kit resistors cost about 9 % of every whole-macro transient. The
+single section into 7.3 pF that replaced it left 7.8 nV/sqrt(Hz) at fast_hot,
+a term of −113 dBc/Hz at −0.40 GHz/V, because the resistor's own noise sets
+the floor, so the capacitor grew instead. The phasenoise bench prints VB_BUF's
+density and its term at the largest gain, −121 dBc/Hz at fast_hot
+(`signoff sim signoff/bitchirp.toml phasenoise --corner fast_hot`, extracted
+core), and fails if that term rises above −115.
 
 Every operating point fell back to gmin stepping
 ------------------------------------------------
@@ -800,3 +828,24 @@ mode is VDD, and above VB_VAR's corner they follow the supply at about
 1 MHz for the total to stay 2 dB inside the row. No change was made. The
 datasheet gives the allowance at each corner (doc/pin_pushing.rst), so the
 supply must come from a quiet regulator.
+
+CI at 169 CPU minutes with the quiet tail
+-----------------------------------------
+
+The first clean-clone CI of the quiet tail (8 cores, nothing else running)
+took 189.7 CPU minutes and 28 minutes, with four lines over: margin 46.4
+against 36 (the gmin stepping above), main 17.6 against 17, start-up 10.5
+against 10 and the detector 3.3 against 3. Each new kit resistor costs about
+as much as a transistor in a transient, and the macro had gained ten in the
+tail line, ten in VB_BUF's first filter and ten transistors in the tail
+leaves. With Newton converging again and VB_BUF's filter cut to one
+section, the CI run of commit 10b155a took 168.9 CPU minutes and 24.9
+minutes, every line within the table: self-test 49.2 (55), margin 31.0
+(36), main 16.9 (17), tuning 13.1 (16), model 11.3 (16), phasenoise 9.3
+(12), start-up 9.4 (10), leakage 7.9 (9), detector 2.8 (3), seq_flow and
+seq_bench 3.8 (4), and 14.3 (17) for the faults, builds, extraction, tests
+and vco_core's own bench. `make pin-pushing` ran beside it for its first
+seven minutes, and a run of the commit before, alone on the machine, took
+158.2 CPU minutes with main at 16.2. Main is the line with least room, and
+the band search that predicts the code from block runs of one core is the
+lever left for it.

@@ -318,3 +318,67 @@ will, and the item is on the pending list.
      - ``.ci/run`` prints each bench's CPU minutes beside its line of the
        table: 132 CPU minutes and 20 minutes on 8 cores, every bench within
        its line (design notes, CI at 132 CPU minutes).
+   * - 28
+     - The phase-noise estimate left out the tail line, whose noise moves the
+       frequency through pushing. On the macro with the quiet varactor bias
+       (tt, code 2) ±20 uA into the line gave −3.9 GHz/V, and .noise put
+       21.7 nV/sqrt(Hz) on the tail gates at 1 MHz, a term of about −84 dBc/Hz.
+     - high
+     - The phasenoise bench and the model add L_tail = 20 log10(K_tail v_tail
+       / (sqrt(2) fm)) in power, K_tail from a pair of settled runs with a
+       bench current into the line diode's node, v_tail from .noise of the line
+       with the tail leaf's own gate noise added. VB_BUF (up to −0.40 GHz/V)
+       is filtered and its term is printed and held below −115 dBc/Hz. EN_RF
+       (−0.002 GHz/V) and the detector's bias (−0.013 GHz/V) are left out.
+     - phasenoise at four corners prints each term, v_tail and K_tail: tail
+       term −106.7 to −109.9 dBc/Hz, total −94.5 dBc/Hz at worst (fast_hot).
+       model prints its own: −107.0 to −108.2 dBc/Hz.
+   * - 29
+     - The pins' pushing was unstated, and the static figures (−0.62 GHz/V for
+       the supply) said nothing of the gains at 1 MHz, where the tail line and
+       VB_VAR sit behind their filters.
+     - medium
+     - ``make pin-pushing`` measures the gains from VDD and IREF at 1 MHz at
+       each corner (AC transfers to the tail gates and the control voltage,
+       and the supply's direct path from settled runs with both filtered
+       nodes held) and the largest pin noise that keeps the total 2 dB inside
+       the row. The datasheet gives them.
+     - doc/pin_pushing.rst (``make pin-pushing``): 1.06 to 1.40 GHz/V from
+       VDD, over 90 % of it through the varactors' AC-coupled gates, and 2.0
+       to 5.2 MHz per unit of IREF. At most 6.9 nV/sqrt(Hz) on VDD (slow_hot)
+       and 89 pA/sqrt(Hz) on IREF (fast_hot) keep the total inside -94 dBc/Hz.
+   * - 30
+     - A filter on the tail line could not reach the budget, because the tail
+       devices' own noise, the enable switch in series with each gate and the
+       filter's floor all sit after it (−96.7 dBc/Hz together at tt).
+     - high
+     - The tail gates stay on one line fed through 1 Mohm of rhigh in ten
+       sections into 19.8 pF, with a corner near 5 kHz. The tail device is
+       256 by 2.4 um, 64 times the old area. The enable acts in the tail leg.
+       The pushing was traced to the amplitude (design notes) and left as it
+       is.
+     - phasenoise at four corners: v_tail 0.87 to 1.52 nV/sqrt(Hz) on the
+       mean of the tail gates (the line 0.45 to 1.06, one tail leaf 1.06 to
+       1.67), against the 2.0 of the budget.
+   * - 31
+     - A trim ahead of the line's filter could not act within a 40 ns
+       calibration state, and both cores turning on at once took charge from
+       the line.
+     - high
+     - The trim will switch binary segments in the tail legs with every gate
+       on the filtered line. The leg is drawn as 16 units of four tail
+       fingers, each with its own series and steering switch fingers, joined
+       only by light straps where the segments will be split.
+     - The trim's own benches, when it is built. Today the startup bench
+       shows that an enable leaves the line within 1.2 mV.
+   * - 32
+     - Enable charge and switch leakage would flow through the filter, so the
+       line would sag at each enable and stay low for tens of microseconds.
+     - medium
+     - EN_A and EN_B steer each tail current between the pair and a dummy
+       diode load from VDD, so the tail device stays in saturation and its
+       gate charge does not change. No switch touches the line. The tails
+       draw their current whenever VDD is up, which the datasheet states.
+     - startup at four corners prints the line's largest move in each record
+       (0.39 to 1.14 mV per core) and the tail current 5 ns after each enable
+       (99.8 to 100.0 % of its final value).

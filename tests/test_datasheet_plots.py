@@ -56,7 +56,7 @@ def startup_record(path, state, tau):
     tank_b = quiet if state == "a" else tank
     en_a = quiet if state == "b" else edge
     en_b = quiet if state == "a" else edge
-    write_record(path / f"startup_{state}.txt", time, [tank_a, tank_b, en_a, en_b, quiet + 1e-3, quiet + 1e-3])
+    write_record(path / f"startup_{state}.txt", time, [tank_a, tank_b, en_a, en_b, quiet + 1e-3, quiet + 1e-3, quiet + 0.54])
 
 
 def test_startup_marks_each_state_at_80_percent(tmp_path):

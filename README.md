@@ -20,8 +20,9 @@ hide behind its twin.
     |                |       |                |
     +--- vco_core A -+       +--- vco_core B -+     pair, tail, varactors, 3-bit bank
              |                        |
-  bias: IREF -> always-on reference -> tail line -> TAILG_A, TAILG_B (EN_A, EN_B)
-        VB_VAR (threshold tracking), VB_BUF (EN_RF), VB_DET
+  bias: IREF -> always-on reference -> filtered tail line TAILG (both tails)
+        VB_VAR (threshold tracking), VB_BUF (filtered), VB_DET (EN_RF)
+  EN_A, EN_B -> each core's tail switches, which steer its tail current
   CTA + CTB -> buffer (two CS, one cascode, 24 GHz coil) -> RFOUT -> 50 ohm
   TPA -> peakdet -> comparator (VTH, STROBE) -> COMP
   selftest_seq (200 MHz): CLK RST_N TEST EN COMP -> EN_A EN_B EN_RF STROBE SO SO_VALID DONE
@@ -42,59 +43,70 @@ it says so while any block is a schematic.
 
 | Row | Figure | Limit | Worst | Corners | Source | Made by |
 |---|---|---|---|---|---|---|
-| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.091 GHz | tt | extracted core | `signoff run`, bench main |
-| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.059 to 24.175 GHz | all four | extracted core | `signoff run`, bench main |
-| output_power | main.p_out_dbm | at least -18 dBm | -15.18 dBm (slow_hot), -8.61 at tt | all four | extracted core | `signoff run`, bench main |
-| fundamental_rejection | main.h1_rej_db | at least 30 dB | 59.6 dB (slow_hot) | all four | extracted core | `signoff run`, bench main |
-| supply_power | main.p_supply_mw | at most 30 mW | 14.3 mW | tt | extracted core | `signoff run`, bench main |
-| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.639 GHz (slow_cold) | all four | extracted core | `signoff run`, bench tuning |
-| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.498 GHz (fast_hot) | all four | extracted core | `signoff run`, bench tuning |
-| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.32 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
-| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.32 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
-| startup_both | startup.t80_both_ns | at most 20 ns | 1.76 ns (slow_cold) | all four | extracted core | `signoff run`, bench startup |
-| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0022 deg (fast_hot) | all four | extracted core | `signoff run`, bench startup |
-| margin_core_a | margin.ratio_a | at least 2 | 2.37 (slow_hot, sample 27) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| margin_core_b | margin.ratio_b | at least 2 | 2.38 (slow_hot, sample 11) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| margin_both | margin.ratio_both | at least 2 | 4.62 (slow_hot, sample 27) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
-| core_margin | core_margin.ratio | at least 2 | 2.45 (slow_hot), 3.16 at slow_cold | slow_cold, slow_hot | extracted core | `signoff run signoff/vco_core.toml` |
-| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -94.69 dBc/Hz (slow_hot, code 7): Leeson's term -95.21 and the control line's -104.16 added in power, the worse of codes 0 and 7, an estimate from .noise | all four | extracted core | `signoff run`, bench phasenoise |
+| main_typical | main.f_out_ghz | 23.9 to 24.35 GHz | 24.070 GHz | tt | extracted core | `signoff run`, bench main |
+| main_every_corner | main.f_out_ghz | 23.9 to 24.35 GHz | 24.070 to 24.116 GHz | all four | extracted core | `signoff run`, bench main |
+| output_power | main.p_out_dbm | at least -18 dBm | -13.97 dBm (slow_hot), -8.33 at tt | all four | extracted core | `signoff run`, bench main |
+| fundamental_rejection | main.h1_rej_db | at least 30 dB | 80.2 dB (slow_hot) | all four | extracted core | `signoff run`, bench main |
+| supply_power | main.p_supply_mw | at most 30 mW | 14.4 mW | tt | extracted core | `signoff run`, bench main |
+| tuning_bottom | tuning.f_bottom_ghz | at most 23.9 GHz | 23.608 GHz (slow_cold) | all four | extracted core | `signoff run`, bench tuning |
+| tuning_top | tuning.f_top_ghz | at least 24.35 GHz | 24.504 GHz (slow_hot) | all four | extracted core | `signoff run`, bench tuning |
+| startup_core_a | startup.t80_a_ns | at most 20 ns | 2.71 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
+| startup_core_b | startup.t80_b_ns | at most 20 ns | 2.70 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
+| startup_both | startup.t80_both_ns | at most 20 ns | 1.81 ns (slow_hot) | all four | extracted core | `signoff run`, bench startup |
+| coupling_mode | startup.mode_phase_deg | at most 20 deg | 0.0022 deg (slow_hot) | all four | extracted core | `signoff run`, bench startup |
+| margin_core_a | margin.ratio_a | at least 2 | 2.53 (slow_hot, sample 12) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_core_b | margin.ratio_b | at least 2 | 2.53 (slow_hot, sample 12) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| margin_both | margin.ratio_both | at least 2 | 4.87 (slow_hot, sample 12) | slow_cold, slow_hot, 40 samples | extracted core | `signoff run`, bench margin |
+| core_margin | core_margin.ratio | at least 2 | 2.57 (slow_hot), 3.30 at slow_cold | slow_cold, slow_hot | extracted core | `signoff run signoff/vco_core.toml` |
+| phase_noise | phasenoise.pn_1mhz_dbc | at most -92 dBc/Hz | -94.49 dBc/Hz (fast_hot, code 0): Leeson's term -95.67, the control line's -102.03 and the tail line's -106.65 added in power, in the code whose Leeson term is worse, an estimate from .noise | all four | extracted core | `signoff run`, bench phasenoise |
 | selftest_bits | selftest.bits_wrong | 0 | 0 | all four | extracted core | `signoff run`, bench selftest |
 | detector_settling | detector.settle_ns | at most 15 ns | 8.21 ns (slow_cold) | all four | schematic detector, comparator and bias | `signoff run`, bench detector |
 | sequencer_bench | seq_bench.failures | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
 | sequencer_reset | seq_bench.unknown_outputs | 0 | 0 | once | RTL | `signoff run`, bench seq_bench |
-| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | 45.7 dB (slow_cold, sample 12) | slow_cold, slow_hot, 40 samples | model fed by the extracted cores | `signoff run`, bench leakage |
-| model_frequency | model.freq_err_pct | at most 0.3 % | 0.150 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
-| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 15.3 % (slow_hot) | all four | model | `signoff run`, bench model |
-| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | -94.5 dBc/Hz (fast_hot) with the control line, missed at tt, slow_hot and fast_hot, gates nothing | all four | model | `signoff run`, bench model |
+| fundamental_rejection_mismatch | leakage.h1_rej_db | at least 20 dB | 48.1 dB (slow_cold, sample 34) | slow_cold, slow_hot, 40 samples | model fed by the extracted cores | `signoff run`, bench leakage |
+| model_frequency | model.freq_err_pct | at most 0.3 % | 0.145 % (slow_hot) | all four | model against extracted core | `signoff run`, bench model |
+| kvco_flatness (stretch) | model.kvco_spread_pct | at most 30 % | 19.0 % (slow_hot) | all four | model | `signoff run`, bench model |
+| phase_noise_stretch (stretch) | model.pn_1mhz_dbc | at most -96 dBc/Hz | -94.1 dBc/Hz (fast_hot) with the control and tail lines, missed at tt, slow_hot and fast_hot, gates nothing | all four | model | `signoff run`, bench model |
 | sequencer_setup | seq_flow.setup_slack_ns | at least 0 ns | 2.64 ns (slow, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
 | sequencer_hold | seq_flow.hold_slack_ns | at least 0 ns | 0.109 ns (fast, 5 % derate) | once | routed sequencer | `signoff run`, bench seq_flow |
 | sequencer_routing | seq_flow.route_violations | 0 | 0 | once | routed sequencer | `signoff run`, bench seq_flow |
 
 Both configurations end in SIGNOFF PASS. The CI run that made this table
-took 132 CPU minutes of all its processes and 20 minutes on 8 cores, every
-bench within its line of the CPU table. The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) gives the pins, the operating
-conditions and every figure at each corner with its source, and its plots.
+(`.ci/run` on a clean clone of commit 10b155a) took 169 CPU minutes of all
+its processes and 25 minutes on 8 cores, every bench within its line of the
+CPU table. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the
+pins, the operating conditions and every figure at each corner with its
+source, and its plots.
 
 The drawn core has no DRC error in the kit's deck, matches its schematic in
-LVS, and covers 9250 um2, of which the two 4.7 Mohm gate feed lines below
+LVS, and covers 10346 um2, of which the two 4.7 Mohm gate feed lines below
 the core take about a third. The chosen band codes are 2 at tt, slow_cold
-and fast_hot and 3 at slow_hot (1 to 5 at the five crossings), each covering
-the band with at least 148 MHz to spare at either end. The varactors' gates
-are fed from a filtered VB_VAR through a line of twenty rhigh sections in
-each core, so the noise on their control voltage stays at 5.2 to
-7.7 nV/sqrt(Hz) at 1 MHz, and their oxide sees at most 1.41 V. The model of
-the VCO (model/bitchirp.va) takes its parameters at each corner from block
-runs of one extracted core, the transformer, the pair leaf and both cores on
-the bias block, and one fixed capacitance from the whole circuit at 0.55 V.
-Its phase-noise estimate (-95.6 dBc/Hz at tt) sits beside the transistors'
-(-96.1 dBc/Hz) in the datasheet, both with the control line's term. Six
-faults are planted in copies of the project and each is caught: core B's
-tail switch on EN_A (startup_core_b_typical), core A's B0 on VTUNE and core
-B's varactor bias on VTUNE (model_frequency_slow_cold), a detector bleed
-device four times too long (detector_settling_typical), a strobe one cycle
-early in the sequencer (sequencer_bench), and in vco_core's configuration a
-pair gate drawn to its own drain (LVS). Figures that miss a target of the
+and fast_hot and 3 at slow_hot, each covering the band with at least
+154 MHz to spare at either end. Tuning at the five crossings of `make
+crossed` on this core (`signoff sim targets/crossed.toml tuning`) chose
+codes 1 to 4; the record of the whole target (doc/crossed_corners.rst) is
+of an earlier core. The varactors' gates are fed from a filtered VB_VAR
+through a line of twenty rhigh sections in each core, so the noise on their
+control voltage stays at 5.2 to 7.7 nV/sqrt(Hz) at 1 MHz, and their oxide
+sees at most 1.44 V. The two tail devices' gates sit on one tail line, fed
+through 1 Mohm of rhigh in ten sections into 19.8 pF, and the enables steer
+each tail current between its pair and a dummy load, so the line carries
+0.87 to 1.52 nV/sqrt(Hz) at 1 MHz on the mean of the tail gates and its term
+is -106.7 dBc/Hz at worst. The model of the VCO (model/bitchirp.va) takes its
+parameters at each corner from block runs of one extracted core, the
+transformer, the pair and tail leaves, both cores on the bias block and a
+pair of settled runs of the output path, and one fixed capacitance from the
+whole circuit at 0.55 V. Its phase-noise estimate (-95.4 dBc/Hz at tt) sits
+beside the transistors' (-95.9 dBc/Hz) in the datasheet, both with the
+control and tail lines' terms. `make pin-pushing` gives the pushing from VDD
+and IREF at 1 MHz and the pin noise that the phase-noise row allows
+(doc/pin_pushing.rst). Six faults are planted in copies of the project and
+each is caught: core B's tail switch on EN_A (startup_core_b_typical), core
+A's B0 on VTUNE and core B's varactor bias on VTUNE
+(model_frequency_slow_cold), a detector bleed device four times too long
+(detector_settling_typical), a strobe one cycle early in the sequencer
+(sequencer_bench), and in vco_core's configuration a pair gate drawn to its
+own drain (LVS). Figures that miss a target of the
 architecture are listed with their reasons in `signoff/pending`.
 
 ## Set-up
@@ -132,13 +144,15 @@ doc/: the peak detector and comparator over 40 mismatch samples at slow_hot,
 each block's shortest bench at the five crossed corners, a 20 us chirp
 through the model, the leakage model against longer transients of its
 widest samples, the macro at slow_hot with the transformer's even-mode Q
-lowered to 15, and the datasheet's plots:
+lowered to 15, the pushing from the VDD and IREF pins at 1 MHz with the pin
+noise that the phase-noise row allows, and the datasheet's plots:
 
     make detector-mismatch
     make crossed
     make chirp
     make leakage-check
     make even-mode-q
+    make pin-pushing
     make datasheet-plots spectrum-png layout-png flow-png
 
 ## Layout of the repository
@@ -151,7 +165,7 @@ lowered to 15, and the datasheet's plots:
 | rtl/ | selftest_seq.sv |
 | model/ | the VCO's Verilog-A model and its build and chirp rules |
 | flow/ | the sequencer's stock OpenROAD flow script, its constraints and its picture |
-| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, detector, model, leakage, seq_bench, seq_flow, core_margin, and the detector-mismatch, crossed-corner, chirp, leakage-check and even-mode-Q targets), the band search and the datasheet's plots |
+| benches/ | command benches (main, tuning, startup, margin, phasenoise, selftest, detector, model, leakage, seq_bench, seq_flow, core_margin, and the detector-mismatch, crossed-corner, chirp, leakage-check, even-mode-Q and pin-pushing targets), the band search and the datasheet's plots |
 | measure/ | waveform measurements used by the benches |
 | tb/seq/ | the sequencer's Verilator bench and Icarus reset test |
 | signoff/ | the configurations of the macro and the drawn core, the locked limits' copies and the pending list |
