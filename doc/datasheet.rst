@@ -171,7 +171,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from `signoff run signoff/bitchirp.toml` as `make
-check` runs it, in `.ci/run` on a clean clone of commit 10b155a (the bench is
+check` runs it, in `.ci/run` on a clean clone of commit 235145c (the bench is
 named in the last column), on the whole circuit with the extracted cores
 unless the source says otherwise. Min and max are
 over the four corners, and over the 40 fixed-seed mismatch samples where
@@ -351,7 +351,7 @@ the row has them. Typ is tt. A dash means the bench does not run there.
      - phasenoise
    * - Phase noise at 1 MHz, the model's estimate
      - -96.2
-     - -95.4
+     - -95.3
      - -94.1
      - dBc/Hz
      - model from block runs
@@ -450,7 +450,7 @@ The two tail devices' gates sit on one tail line at all times. The bias
 block feeds it from the line diode through 1 Mohm of rhigh in ten sections
 into 19.8 pF of MIM, beside the gates' own 9 pF, so the line's time
 constant is about 30 us. VB_VAR (5 us, and 13 us for the gate feeds) and
-VB_BUF (5 us) are filtered as well. After power-up, allow 200 us, about
+VB_BUF (4 us) are filtered as well. After power-up, allow 200 us, about
 seven time constants of the tail line, before the frequency or the output
 power is relied on. That wait is worked out from the time constants and was
 not simulated, because every bench starts from the operating point.
@@ -489,9 +489,9 @@ codes 0 and 7, and the tail term in the code whose Leeson term is worse,
 which is the one reported: code 0 at tt and fast_hot, code 7 at the slow
 corners, where its loaded Q falls to about 15. The bench fails if the other
 code's two terms alone would exceed that total. The buffer's bias VB_BUF
-also pushes (−0.20 GHz/V at tt), but behind its own filter its term is
-about −127 dBc/Hz and is left out. The detector's bias (−0.013 GHz/V) and
-EN_RF's level (−0.001 GHz/V) are smaller still. The plot shows the terms
+also pushes (up to −0.40 GHz/V), but behind its own filter its term is
+−121 to −129 dBc/Hz at that gain and is left out. The detector's bias
+(−0.013 GHz/V) and EN_RF's level (−0.002 GHz/V) are smaller still. The plot shows the terms
 and their total at tt (`signoff run signoff/bitchirp.toml` as `make check`
 runs it, bench phasenoise).
 
@@ -580,7 +580,7 @@ chosen code at nine points from 0.15 to 0.95 V, which it was not fitted to
      - 0.103
      - 0.95
      - 10.5
-     - -95.4
+     - -95.3
      - -95.9
    * - slow_cold
      - 0.107
@@ -613,7 +613,7 @@ settled runs of the output path (both cores, the transformer, the traps and
 the buffer) with ±20 uA into the line. The model's noise factor comes from a block
 noise run of one core across a noiseless probe and differs from the
 transistor bench's, and the model reads one band code where the bench reads
-the worse of codes 0 and 7, so the two estimates agree within 0.5 dB rather
+the code with the worse Leeson term, so the two estimates agree within 0.5 dB rather
 than exactly.
 
 Through the model fitted at tt, a sawtooth of VTUNE from 0.15 to 0.95 V in

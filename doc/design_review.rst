@@ -332,7 +332,7 @@ will, and the item is on the pending list.
        (−0.002 GHz/V) and the detector's bias (−0.013 GHz/V) are left out.
      - phasenoise at four corners prints each term, v_tail and K_tail: tail
        term −106.7 to −109.9 dBc/Hz, total −94.5 dBc/Hz at worst (fast_hot).
-       model prints its own: −107.0 to −108.2 dBc/Hz.
+       model prints its own: −106.8 to −108.1 dBc/Hz.
    * - 29
      - The pins' pushing was unstated, and the static figures (−0.62 GHz/V for
        the supply) said nothing of the gains at 1 MHz, where the tail line and

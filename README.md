@@ -72,8 +72,8 @@ it says so while any block is a schematic.
 | sequencer_routing | seq_flow.route_violations | 0 | 0 | once | routed sequencer | `signoff run`, bench seq_flow |
 
 Both configurations end in SIGNOFF PASS. The CI run that made this table
-(`.ci/run` on a clean clone of commit 10b155a) took 169 CPU minutes of all
-its processes and 25 minutes on 8 cores, every bench within its line of the
+(`.ci/run` on a clean clone of commit 235145c) took 160 CPU minutes of all
+its processes and 23 minutes on 8 cores, every bench within its line of the
 CPU table. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the
 pins, the operating conditions and every figure at each corner with its
 source, and its plots.
@@ -96,7 +96,7 @@ is -106.7 dBc/Hz at worst. The model of the VCO (model/bitchirp.va) takes its
 parameters at each corner from block runs of one extracted core, the
 transformer, the pair and tail leaves, both cores on the bias block and a
 pair of settled runs of the output path, and one fixed capacitance from the
-whole circuit at 0.55 V. Its phase-noise estimate (-95.4 dBc/Hz at tt) sits
+whole circuit at 0.55 V. Its phase-noise estimate (-95.3 dBc/Hz at tt) sits
 beside the transistors' (-95.9 dBc/Hz) in the datasheet, both with the
 control and tail lines' terms. `make pin-pushing` gives the pushing from VDD
 and IREF at 1 MHz and the pin noise that the phase-noise row allows
