@@ -32,7 +32,6 @@ LINE = "xana.tailg"
 
 def band_deck(setting, code, vtune, name, line_current=0.0):
     """One settled run; ``line_current`` (A) is a bench current into the tail line."""
-    vdd = setting.vdd
     body = sources(setting, vtune) + band_inputs(code, setting)
     for node in ("en_a", "en_b", "en_rf"):
         body += logic_input(node, 1, setting)
@@ -61,10 +60,10 @@ def record_name(prefix, code, vtune):
     return f"{prefix}_{code}_{round(vtune * 100):03d}"
 
 
-def settled_frequencies(setting, points, prefix="band", line_current=0.0):
+def settled_frequencies(setting, points, prefix="band"):
     """Output frequency (twice the tank's) of the analog macro, both cores on, in Hz,
     for each (code, vtune) in ``points``. The runs go side by side."""
-    decks = [band_deck(setting, code, vtune, record_name(prefix, code, vtune), line_current) for code, vtune in points]
+    decks = [band_deck(setting, code, vtune, record_name(prefix, code, vtune)) for code, vtune in points]
     setting.run_together(decks, workers=WORKERS)
     return {point: settled_tank(setting, *point, prefix=prefix)[0] for point in points}
 

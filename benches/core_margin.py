@@ -34,7 +34,6 @@ IDRIVE tna tpa dc 0 ac 1
 
 
 def deck_body(setting):
-    vdd = setting.vdd
     # the shared sources also bring the threshold and the 50 ohm load, which stay unused here
     body = f".include {BIAS}\n" + sources(setting, TUNING[0], prefix="") + band_inputs(0, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1)):

@@ -33,7 +33,6 @@ WINDOW = 3e-9
 
 def common_mode(setting, code, vtune):
     """Peak of the centre-tap impedance (both taps driven in phase), tails off."""
-    vdd = setting.vdd
     body = sources(setting, vtune) + band_inputs(code, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, setting)

@@ -76,7 +76,6 @@ def device_lines(label):
 
 
 def deck_body(setting):
-    vdd = setting.vdd
     body = sources(setting, TUNING[0]) + band_inputs(0, setting)
     for node, level in (("en_a", 0), ("en_b", 0), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, setting)

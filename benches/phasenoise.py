@@ -131,7 +131,6 @@ def flicker_corner(frequency, density):
 
 
 def stimulus(setting, tails, code):
-    vdd = setting.vdd
     body = sources(setting, VTUNE) + band_inputs(code, setting)
     for node, level in (("en_a", tails), ("en_b", tails), ("en_rf", 1), ("strobe", 0)):
         body += logic_input(node, level, setting)
@@ -461,10 +460,13 @@ def tail_gain(setting, code):
     """K_tail at the output in Hz/V in one code at VTUNE 0.55 V, from settled
     runs with a bench current each way into the tail line on the diode's side
     of its filter, and the two levels of the line at the tail gates."""
+    runs = {"tail_down": -LINE_CURRENT, "tail_up": LINE_CURRENT}
+    names = {prefix: band.record_name(prefix, code, VTUNE) for prefix in runs}
+    setting.run_together([band.band_deck(setting, code, VTUNE, names[prefix], current) for prefix, current in runs.items()])
     levels, frequencies = [], []
-    for sign, prefix in ((-1, "tail_down"), (1, "tail_up")):
-        frequencies.append(band.settled_frequencies(setting, [(code, VTUNE)], prefix, sign * LINE_CURRENT)[(code, VTUNE)])
-        record = setting.waves(band.record_name(prefix, code, VTUNE) + "_line", ["line"])
+    for prefix in runs:
+        frequencies.append(band.settled_tank(setting, code, VTUNE, prefix)[0])
+        record = setting.waves(names[prefix] + "_line", ["line"])
         levels.append(float(np.mean(record["line"][record.time >= band.SETTLE - band.WINDOW])))
     return checked(pushing_gain, frequencies, levels), levels
 

@@ -2,9 +2,10 @@
 
 The healthy run keeps EN low, because TEST must run the cores whatever EN
 is. In the second run the bench holds core B's enable at VSS through 1 ohm,
-so its tail switch never closes, which stands for an open tail. The bit that each state should give comes
-from the tank itself: a state passes when its tank amplitude at the strobe
-is at least half of what the healthy run has in that state.
+so its tail switch never closes, which stands for an open tail. The bit that
+each state should give comes from the tank itself: a state passes when its
+tank amplitude at the strobe is at least half of what the healthy run has in
+that state.
 """
 
 import numpy as np
