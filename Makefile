@@ -127,9 +127,9 @@ build/gds/vco_core.gds: layout/vco_core.py
 	$(KLAYOUT) -r layout/vco_core.py
 	@test -s $@
 
-# Magic's netlist has a transistor for every finger. The benches simulate
-# the same netlist with each device's fingers merged, which is four times as
-# fast and keeps every parasitic capacitor.
+# Magic's netlist has a transistor for every finger. The benches simulate it
+# with each device's fingers merged into one instance of ng fingers, the form
+# the kit's model needs because it divides the fringe capacitance by ng.
 build/extracted/vco_core_merged.spice: build/gds/vco_core.gds build/xschem/vco_core.spice layout/merge_fingers.py
 	signoff extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) -m layout.merge_fingers build/extracted/vco_core.spice $@

@@ -32,21 +32,27 @@ What is drawn
 
 The two cores are one drawn cell, vco_core (10346 um2, common-centroid pair,
 varactor halves and bank mirrored about the tank axis, the varactors'
-4.7 Mohm gate feed line in twenty sections below them, and the tail device
-with its series and steering switches in 16 units mirrored about the axis
-beside the tail capacitor), and every figure
-marked "extracted" below simulates its extracted netlist with capacitance
-only. The transformer, the two centre-tap traps and the buffer's load coil
-are lumped SPICE models (Q 15, Q 10 and Q 10), because the kit has no
-inductor. The transformer's Q 15 is each winding's own. In the even mode,
-where the macro runs, a winding sees L(1 + k) with the same series loss, so
-the effective Q there is 22.5. `make even-mode-q` runs the macro at slow_hot
-with the loss raised to an even-mode Q of 15 (doc/even_mode_q.rst). The buffer, bias, detector and comparator are schematics with
-estimated wire loads. The sequencer has been through the stock OpenROAD
-flow for the kit (137 cells, 104 um square), but the macro's own top level is
-not drawn. A chip team that places the macro must draw the transformer,
-traps, coil and top-level wiring and re-extract, and the figures will move
-with that layout.
+4.7 Mohm gate feed line in twenty sections below them, and the tail device with
+its series and steering switches in 16 units mirrored about the axis beside
+the tail capacitor), and every figure marked "extracted" below simulates its
+extracted netlist, capacitance only, with each device's parallel fingers
+merged into one instance of ng fingers as the layout target writes it
+(layout/merge_fingers.py). The figures need that netlist. The kit's MOS
+model divides its outer fringe capacitance by ng, so a netlist with one
+instance per finger, as Magic writes it, carries more gate capacitance and
+simulates well below the band. The transformer, the two centre-tap traps and
+the buffer's load coil are lumped SPICE models (Q 15, Q 10 and Q 10),
+because the kit has no inductor. The transformer's Q 15 is each winding's
+own. In the even mode, where the macro runs, a winding sees L(1 + k) with
+the same series loss, so the effective Q there is 22.5. `make even-mode-q`
+runs the macro at slow_hot with the loss raised to an even-mode Q of 15
+(doc/even_mode_q.rst). The buffer, bias, detector and comparator are
+schematics with estimated wire loads. The sequencer has been through the
+stock OpenROAD flow for the kit (137 cells, 104 um square), but the macro's
+own top level is not drawn. A chip team that places the macro must draw the
+transformer, traps, coil and top-level wiring and re-extract, merging each
+device's fingers in the same way, and the figures will move with that
+layout.
 
 .. image:: vco_core_layout.png
    :width: 45%
@@ -447,13 +453,19 @@ Power-up and the enables
 ------------------------
 
 The two tail devices' gates sit on one tail line at all times. The bias
-block feeds it from the line diode through 1 Mohm of rhigh in ten sections
-into 19.8 pF of MIM, beside the gates' own 9 pF, so the line's time
-constant is about 30 us. VB_VAR (5 us, and 13 us for the gate feeds) and
-VB_BUF (4 us) are filtered as well. After power-up, allow 200 us, about
-seven time constants of the tail line, before the frequency or the output
-power is relied on. That wait is worked out from the time constants and was
-not simulated, because every bench starts from the operating point.
+block feeds it from the line diode through ten rhigh sections, drawn as
+1 Mohm, into 19.8 pF of MIM beside the gates' own 9 pF. In the kit's
+resistor model the sections come to 1.19 Mohm at tt, so the line's time
+constant there is about 34 us. Rhigh is highest at slow_cold, where the
+worst-case sheet resistance and the temperature coefficient at -40 C make
+the line 1.74 Mohm and the MIM is 21.8 pF, so the time constant is about
+54 us. VB_VAR and VB_BUF are filtered as well, each with a time constant
+near 5 us at tt (13 us for the varactors' gate feeds) and at most 1.6 times
+as long at slow_cold. After power-up, allow 400 us at every corner,
+about seven time constants of the tail line at slow_cold, before the
+frequency or the output power is relied on. These time constants are worked
+out from the kit's resistor and capacitor models, and the wait was not
+simulated, because every bench starts from the operating point.
 
 EN_A and EN_B do not touch the line. Each steers its core's tail current
 between the pair and a diode-connected dummy load from VDD, so the tail

@@ -213,10 +213,13 @@ Magic writes a transistor for every finger
 The first extracted core held 192 MOS instances against the schematic's 16,
 and the tuning bench took 932 CPU seconds at tt instead of 211. The layout
 target now writes the core's netlist a second time with each device's parallel
-fingers merged into one instance of the same width, areas and perimeters
-(layout/merge_fingers.py), keeping every parasitic capacitor. signoff checks
-that this netlist matches the schematic and holds Magic's capacitance, and
-every bench simulates it. The tuning bench then took 262 CPU seconds.
+fingers merged into one instance of ng fingers with the summed width, areas
+and perimeters (layout/merge_fingers.py). signoff checks that this netlist
+matches the schematic and holds Magic's capacitance, and every bench
+simulates it. The tuning bench then took 262 CPU seconds. The figures need
+this merged netlist, because the kit's MOS model divides its outer fringe
+capacitance by ng, so a netlist with one instance per finger carries more
+gate capacitance and simulates well below the band.
 
 The extracted varactor tunes 30 % less
 --------------------------------------

@@ -382,3 +382,10 @@ will, and the item is on the pending list.
      - startup at four corners prints the line's largest move in each record
        (0.39 to 1.14 mV per core) and the tail current 5 ns after each enable
        (99.8 to 100.0 % of its final value).
+   * - 33
+     - The documents implied that any extraction holds the figures, and the
+       200 us power-up wait missed slow_cold.
+     - medium
+     - They require merged fingers, since the model divides fringe by ng, and
+       give 400 us.
+     - None; worked out by hand.

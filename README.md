@@ -31,10 +31,15 @@ hide behind its twin.
 ## Results
 
 The two cores are drawn (layout/vco_core.py) and every bench of the macro
-simulates vco_core's extracted netlist, capacitance only, with the fingers of
-each device merged (layout/merge_fingers.py). The transformer, traps and
-buffer coil are lumped models, and the buffer, bias, detector and comparator
-are still schematics. The figures below come from `signoff run
+simulates vco_core's extracted netlist, capacitance only, with each device's
+parallel fingers merged into one instance of ng fingers, as `make layout`
+writes it (layout/merge_fingers.py), and the extracted figures need that
+netlist. The kit's MOS model divides its outer fringe capacitance by ng,
+so a netlist with one instance per finger, as Magic writes it, carries more
+gate capacitance and simulates well below the band. A chip team that
+re-extracts the core must merge the fingers the same way. The transformer,
+traps and buffer coil are lumped models, and the buffer, bias, detector and
+comparator are still schematics. The figures below come from `signoff run
 signoff/bitchirp.toml` and `signoff run signoff/vco_core.toml`, as `make check`
 runs them. "Worst" is the worst value over the corners named, and over the 40
 fixed-seed mismatch samples where the row has them. signoff's own table calls
