@@ -48,8 +48,8 @@ sections because at 1 MHz it is an RC line, into 19.8 pF of MIM
 beside the two tail gates (about 9 pF): a corner near 5 kHz and a
 floor of 0.7 to 0.8 nV/sqrt(Hz) at 1 MHz. The tail gates' leakage
 (up to 22 nA at ff, 105 C) drops 22 mV across it, so it is not longer.
-Time constant about 34 us at tt and 54 us at slow_cold, where rhigh
-is highest, so allow 0.4 ms after power-up.} 300 -340 0 0 0.15 0.15 {}
+The kit's model makes it 1.19 Mohm at tt, a time constant near 34 us,
+and 54 us at slow_cold, where rhigh is highest. Allow 0.4 ms after power-up.} 300 -340 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 320 -220 0 0 {name=RT1 w=0.5e-6 l=36.8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -250 0 0 {name=l_RT1_p sig_type=std_logic lab=TAILLINE}
 C {lab_pin.sym} 320 -190 0 0 {name=l_RT1_m sig_type=std_logic lab=TL1}
